@@ -1,0 +1,44 @@
+* ----------------------------------------------------------------------------
+* pga_bias.spice  wide-swing cascode bias and Rc replica
+* ----------------------------------------------------------------------------
+
+.subckt pga_bias iref vcm vbn vbnc1 vbnc vrc vdd vss
+
+* ---- reference diode -------------------------------------------------------
+* 5 uA at 2 uA/um and L = 2 um, the unit every NMOS mirror scales from
+XMb1  iref iref vss vss sg13_lv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* ---- mirror gate filter ----------------------------------------------------
+* 50 kohm and 1 pF (3 MHz) keep pin noise and coupling off every mirror gate
+XRf   iref vbn  vss rppd w=1u l=190u b=0
+XCf   vbn  vss  cap_cmim w=26u l=26u
+
+* ---- PMOS mirror -----------------------------------------------------------
+XMb2  vbp  vbn  vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp1  vbp  vbp  vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- cascode gate ----------------------------------------------------------
+* self-cascode stack: Mc1 matches the output cascode's density, and Mc2 in
+* triode lifts it by the 0.15 to 0.2 V that the stage-3 driver needs
+XMp2  vbnc vbp  vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMc1  vbnc vbnc sc1 vss sg13_lv_nmos w=2.9u l=0.5u as=0.99p ad=0.99p ps=6.48u pd=6.48u
+XMc2  sc1  vbnc vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- Rc replica ------------------------------------------------------------
+* Mr1 copies the stage-2 PMOS at half its density, so r1 sits just above
+* the node-1 level; Mr2 in its own well copies that Vsg onto the triode Rc
+* devices, and the half density keeps vrc above ground at ss_cold
+XMr1  r1   r1   vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMr2  vrc  vrc  r1  r1  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMb3  vrc  vbn  vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- input cascode gate ----------------------------------------------------
+* Mq2 copies an input device at vcm, so q follows the tail node over
+* corners; the rhigh drop of 130 mV gives the pair its Vds
+XMq1  q     vbn   vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMq2  vdd   vcm   q   vss sg13_lv_nmos w=1.67u l=2u as=0.57p ad=0.57p ps=4.02u pd=4.02u
+XRq   sq3   q     vss rhigh w=0.5u l=48u b=0
+XMq3  vbnc1 vbnc1 sq3 vss sg13_lv_nmos w=1.07u l=0.5u as=0.36p ad=0.36p ps=2.82u pd=2.82u
+XMq4  vbnc1 vbp   vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends pga_bias

@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------
+# loopgain.py  Phase and gain margin of a loop gain
+# ----------------------------------------------------------------------
+import sys
+
+import numpy as np
+
+from measure import data
+
+# Printed as gm_db when the phase never reaches -180 degrees in the sweep.
+NO_PHASE_CROSSING_DB = 999.0
+START_PHASE_DEG = 30.0
+
+
+def parser():
+    return data.parser("loopgain", "Phase and gain margin of a loop gain "
+                       "L written as freq, re, im.")
+
+
+def _crossings(values, level):
+    above = values >= level
+    return np.flatnonzero(above[:-1] != above[1:])
+
+
+def measure(freq, loop):
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise data.MeasureError("frequencies must be positive and increasing")
+    if np.any(loop == 0):
+        raise data.MeasureError("loop gain is zero at some frequency")
+
+    log_freq = np.log10(freq)
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if loop[0].real <= 0 or abs(phase[0]) > START_PHASE_DEG:
+        raise data.MeasureError(f"loop gain at {freq[0]:g} Hz is not positive "
+                                f"real (phase {phase[0]:.1f} deg)")
+
+    # unity-gain crossings, worst margin
+    margins = []
+    for k in _crossings(gain_db, 0.0):
+        fraction = gain_db[k] / (gain_db[k] - gain_db[k + 1])
+        crossover = 10 ** (log_freq[k] + fraction * (log_freq[k + 1] - log_freq[k]))
+        margin = 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
+        margins.append((margin, crossover))
+    if not margins:
+        raise data.MeasureError("|L| never crosses 1")
+    phase_margin, crossover = min(margins)
+
+    # -180 degree crossings, worst margin
+    gain_margin = NO_PHASE_CROSSING_DB
+    for k in _crossings(phase, -180.0):
+        fraction = (phase[k] + 180) / (phase[k] - phase[k + 1])
+        gain = gain_db[k] + fraction * (gain_db[k + 1] - gain_db[k])
+        gain_margin = min(gain_margin, -gain)
+
+    return [("pm_deg", phase_margin),
+            ("fc_mhz", crossover / 1e6),
+            ("gm_db", gain_margin)]
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    table = data.read_table(args.file, 3)
+    figures = measure(table[:, 0], table[:, 1] + 1j * table[:, 2])
+    data.report(figures, args.prefix)
+
+
+if __name__ == "__main__":
+    sys.exit(data.run(main))

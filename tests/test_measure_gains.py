@@ -1,0 +1,147 @@
+# ----------------------------------------------------------------------
+# test_measure_gains.py  Tests of the test-mode gains and offset
+# ----------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import data, gains  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.2
+HOLD = 1e-6
+NOMINAL_DB = (0, 6, 12, 18, 24)
+ERRORS_DB = (0.05, -0.10, 0.02, -0.03, -0.20)
+
+
+def levels(errors_db=ERRORS_DB, offset=3e-3, sense_offset=0.2e-3):
+    gain = [10 ** ((nominal + error) / 20)
+            for nominal, error in zip(NOMINAL_DB, errors_db)]
+    result = [gain[4] * (sense_offset + offset), sense_offset]
+    for code in range(5):
+        p_sense, n_sense = 0.050 + 0.001 * code, -0.048
+        output_offset = gain[code] * offset
+        result += [p_sense, gain[code] * p_sense + output_offset,
+                   n_sense, gain[code] * n_sense + output_offset]
+    return result
+
+
+def waveform(values):
+    # Each state holds for 1 us and strobes from 850 to 950 ns. The level
+    # ramps through the strobe so that only its centre gives the value.
+    time = np.arange(0, (len(values) + 1) * HOLD, 2e-9)
+    v = np.zeros_like(time)
+    strobe = np.zeros_like(time)
+    for k, value in enumerate(values):
+        start = (k + 0.5) * HOLD
+        state = (time >= start) & (time < start + HOLD)
+        centre = start + 0.9 * HOLD
+        v[state] = value + 0.02 * (time[state] - centre) / 50e-9
+        strobe += np.interp(time, centre + np.array([-52, -48, 48, 52]) * 1e-9,
+                            [0, VDD, VDD, 0], left=0, right=0)
+    return time, v, strobe
+
+
+def write(path, time, v, strobe):
+    lines = ["time v(tp_p)-v(tp_n) v(strobe)"] + [
+        f"{a:.12e} {b:.12e} {c:.12e}" for a, b, c in zip(time, v, strobe)]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def figures(capsys, *args):
+    code = data.run(gains.main, [str(arg) for arg in args])
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.out.splitlines())}
+
+
+def failure(capsys, *args):
+    code = data.run(gains.main, [str(arg) for arg in args])
+    output = capsys.readouterr()
+    assert code != 0
+    assert output.out == ""
+    return output.err
+
+
+# ----------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------
+
+def test_gain_errors_and_offset(capsys, tmp_path):
+    path = write(tmp_path / "t.dat", *waveform(levels()))
+    result = figures(capsys, "--file", path, "--vdd", VDD)
+    assert list(result) == ["gain0_err_db", "gain6_err_db", "gain12_err_db",
+                            "gain18_err_db", "gain24_err_db", "offset_mv"]
+    for nominal, error in zip(NOMINAL_DB, ERRORS_DB):
+        assert result[f"gain{nominal}_err_db"] == pytest.approx(error, abs=1e-5)
+    assert result["offset_mv"] == pytest.approx(3.0, abs=1e-4)
+
+
+def test_negative_offset(capsys, tmp_path):
+    path = write(tmp_path / "t.dat", *waveform(levels(offset=-1.5e-3)))
+    result = figures(capsys, "--file", path, "--vdd", VDD)
+    assert result["offset_mv"] == pytest.approx(-1.5, abs=1e-4)
+
+
+def test_top_gain_is_not_sixteen(capsys, tmp_path):
+    errors = list(ERRORS_DB)
+    errors[4] = 20 * math.log10(16) - 24
+    path = write(tmp_path / "t.dat", *waveform(levels(errors)))
+    result = figures(capsys, "--file", path, "--vdd", VDD)
+    assert result["gain24_err_db"] == pytest.approx(
+        20 * math.log10(16 / 15.8489), abs=1e-4)
+
+
+def test_prefix(capsys, tmp_path):
+    path = write(tmp_path / "t.dat", *waveform(levels()))
+    result = figures(capsys, "--file", path, "--vdd", VDD, "--prefix", "pad_")
+    assert "pad_offset_mv" in result and "pad_gain0_err_db" in result
+
+
+# ----------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("count", [0, 21, 23])
+def test_wrong_strobe_count_fails(capsys, tmp_path, count):
+    values = (levels() * 2)[:count]
+    path = write(tmp_path / "t.dat", *waveform(values))
+    assert f"found {count} strobes" in failure(capsys, "--file", path, "--vdd", VDD)
+
+
+def test_strobe_high_at_start_fails(capsys, tmp_path):
+    time, v, strobe = waveform(levels())
+    strobe[:10] = VDD
+    path = write(tmp_path / "t.dat", time, v, strobe)
+    assert "strobe is high" in failure(capsys, "--file", path, "--vdd", VDD)
+
+
+def test_swapped_output_polarity_fails(capsys, tmp_path):
+    values = levels()
+    values[2 + 4 * 2 + 1], values[2 + 4 * 2 + 3] = (values[2 + 4 * 2 + 3],
+                                                    values[2 + 4 * 2 + 1])
+    path = write(tmp_path / "t.dat", *waveform(values))
+    assert "code 2" in failure(capsys, "--file", path, "--vdd", VDD)
+
+
+def test_missing_file_fails(capsys, tmp_path):
+    assert "no such file" in failure(capsys, "--file", tmp_path / "absent.dat",
+                                     "--vdd", VDD)
+
+
+def test_garbled_file_fails(capsys, tmp_path):
+    path = tmp_path / "g.dat"
+    path.write_text("time v strobe\n0 0 0\n1e-9 0 0\n2e-9 0 1..2\n")
+    assert "not numeric" in failure(capsys, "--file", path, "--vdd", VDD)
+
+
+def test_two_columns_fail(capsys):
+    assert "columns" in failure(capsys, "--file", CASES / "measure_tran_step.dat",
+                                "--vdd", VDD)

@@ -1,0 +1,189 @@
+# ----------------------------------------------------------------------
+# test_measure_loopgain.py  Tests of the loop-gain margins
+# ----------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import data, loopgain  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write(path, freq, loop):
+    lines = ["frequency loop loop"] + [
+        f"{f:.12e} {value.real:.12e} {value.imag:.12e}"
+        for f, value in zip(freq, loop)]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def figures(capsys, *args):
+    code = data.run(loopgain.main, [str(arg) for arg in args])
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.out.splitlines())}
+
+
+def failure(capsys, *args):
+    code = data.run(loopgain.main, [str(arg) for arg in args])
+    output = capsys.readouterr()
+    assert code != 0
+    assert output.out == ""
+    return output.err
+
+
+def poles_loop(freq, gain, poles):
+    freq = np.asarray(freq)
+    loop = gain * np.ones(len(freq), complex)
+    for pole in poles:
+        loop /= 1 + 1j * freq / pole
+    return loop
+
+
+def bisect(function, low, high):
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if (function(low) > 0) == (function(middle) > 0):
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def knotted_loop(gain_knots, phase_knots):
+    # |L| in dB and phase are straight lines in log f between knots given as
+    # (f, value), and every knot is also a sample, so interpolation is exact.
+    gain_freq, gain_db = zip(*gain_knots)
+    phase_freq, phase = zip(*phase_knots)
+    freq = np.union1d(np.logspace(0, 9, 181), gain_freq + phase_freq)
+    log_freq = np.log10(freq)
+    magnitude = 10 ** (np.interp(log_freq, np.log10(gain_freq), gain_db) / 20)
+    angle = np.radians(np.interp(log_freq, np.log10(phase_freq), phase))
+    return freq, magnitude * np.exp(1j * angle)
+
+
+# ----------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------
+
+def test_ngspice_two_pole_loop(capsys):
+    # gain 1000, poles from 100k x 1.5915n and 10k x 1.5915p
+    pole1 = 1 / (2 * math.pi * 100e3 * 1.5915e-9)
+    pole2 = 1 / (2 * math.pi * 10e3 * 1.5915e-12)
+    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
+    square = (-b + math.sqrt(b * b + 4 * (1000 ** 2 - 1) / (pole1 * pole2) ** 2)) \
+        / (2 / (pole1 * pole2) ** 2)
+    crossover = math.sqrt(square)
+    margin = 180 - math.degrees(math.atan(crossover / pole1)
+                                + math.atan(crossover / pole2))
+
+    result = figures(capsys, "--file", CASES / "measure_ac_loop.dat")
+    assert result["fc_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert result["gm_db"] == loopgain.NO_PHASE_CROSSING_DB
+
+
+def test_three_pole_loop(capsys, tmp_path):
+    poles = (100.0, 3e6, 20e6)
+    freq = np.logspace(0, 9, 181)
+
+    def magnitude(f):
+        return abs(poles_loop([f], 1e4, poles)[0])
+
+    def phase(f):
+        return -sum(math.degrees(math.atan(f / pole)) for pole in poles)
+
+    crossover = bisect(lambda f: magnitude(f) - 1, 1e3, 1e9)
+    phase_crossing = bisect(lambda f: phase(f) + 180, 1e3, 1e9)
+
+    result = figures(capsys, "--file",
+                     write(tmp_path / "l.dat", freq, poles_loop(freq, 1e4, poles)))
+    assert result["fc_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert result["pm_deg"] == pytest.approx(180 + phase(crossover), abs=0.3)
+    assert result["gm_db"] == pytest.approx(
+        -20 * math.log10(magnitude(phase_crossing)), abs=0.2)
+
+
+@pytest.mark.parametrize("phase_knots, crossover, gain_margin", [
+    ((-110, -125, -140), 5.0, 60 * 40 / 130),
+    ((-140, -125, -110), 1.0, 60 * 70 / 160),
+])
+def test_worst_of_three_unity_crossings(capsys, tmp_path, phase_knots, crossover,
+                                        gain_margin):
+    # |L| crosses 1 at 1, 3 and 5 MHz
+    gain_knots = [(1, 80), (1e5, 20), (1e6, 0), (2e6, -6), (3e6, 0), (4e6, 6),
+                  (5e6, 0), (1e9, -60)]
+    phase = [(1, 0), (1e5, -90), (1e6, phase_knots[0]), (3e6, phase_knots[1]),
+             (5e6, phase_knots[2]), (1e9, -270)]
+    freq, loop = knotted_loop(gain_knots, phase)
+    result = figures(capsys, "--file", write(tmp_path / "l.dat", freq, loop))
+    assert result["pm_deg"] == pytest.approx(40, abs=1e-4)
+    assert result["fc_mhz"] == pytest.approx(crossover, rel=1e-5)
+    assert result["gm_db"] == pytest.approx(gain_margin, abs=1e-4)
+
+
+@pytest.mark.parametrize("gain_db, phase, gain_margin", [
+    ((0, -20, -40, -60), (-120, -200, -160, -270), 15.0),
+    ((0, -30, -30, -1), (-120, -200, -160, -185), 6.8),
+])
+def test_worst_of_three_phase_crossings(capsys, tmp_path, gain_db, phase,
+                                        gain_margin):
+    # phase passes -180 degrees three times, above 1 MHz
+    knots = (1e6, 1e7, 1e8, 1e9)
+    freq, loop = knotted_loop([(1, 80), (1e5, 20), *zip(knots, gain_db)],
+                              [(1, 0), (1e5, -90), *zip(knots, phase)])
+    result = figures(capsys, "--file", write(tmp_path / "l.dat", freq, loop))
+    assert result["pm_deg"] == pytest.approx(60, abs=1e-4)
+    assert result["gm_db"] == pytest.approx(gain_margin, abs=1e-4)
+
+
+def test_prefix(capsys):
+    result = figures(capsys, "--file", CASES / "measure_ac_loop.dat",
+                     "--prefix", "cm_")
+    assert sorted(result) == ["cm_fc_mhz", "cm_gm_db", "cm_pm_deg"]
+
+
+# ----------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------
+
+def test_inverted_loop_fails(capsys, tmp_path):
+    freq = np.logspace(0, 9, 91)
+    loop = -poles_loop(freq, 1000, (1e3, 1e7))
+    assert "not positive real" in failure(capsys, "--file",
+                                          write(tmp_path / "l.dat", freq, loop))
+
+
+def test_phase_far_from_zero_fails(capsys, tmp_path):
+    freq = np.logspace(0, 9, 91)
+    loop = poles_loop(freq, 1000, (1e3, 1e7)) * np.exp(1j * np.radians(40))
+    assert "not positive real" in failure(capsys, "--file",
+                                          write(tmp_path / "l.dat", freq, loop))
+
+
+def test_no_unity_crossing_fails(capsys, tmp_path):
+    freq = np.logspace(0, 2, 21)
+    loop = poles_loop(freq, 1000, (1e3,))
+    assert "never crosses 1" in failure(capsys, "--file",
+                                        write(tmp_path / "l.dat", freq, loop))
+
+
+def test_missing_file_fails(capsys, tmp_path):
+    assert "no such file" in failure(capsys, "--file", tmp_path / "absent.dat")
+
+
+def test_garbled_file_fails(capsys, tmp_path):
+    path = tmp_path / "g.dat"
+    path.write_text("frequency loop loop\n1 1000 0\n10 1000,0 -1\n")
+    assert "not numeric" in failure(capsys, "--file", path)
+
+
+def test_real_vector_fails(capsys):
+    assert "columns" in failure(capsys, "--file", CASES / "measure_tran_step.dat")
