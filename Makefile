@@ -21,3 +21,26 @@ $(RTL_VVP): $(RTL_SOURCES)
 
 clean:
 	rm -rf $(BUILD)/rtl
+
+# ---- tests and sign-off ----------------------------------------------------
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test signoff check main
+
+test:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+# Whole circuit at typical: settling of the 0 dB step and the five gains
+main: rtl
+	signoff sim signoff/pga.toml settle --corner tt
+	signoff sim signoff/pga.toml function --corner tt
+	@awk 'NR > 1 { printf "code %d  gain %8.4f dB\n", $$1, 20 * log($$3 / $$2) / log(10) }' \
+	    build/signoff/pga.sim.function/spec/function/tt/function.dat

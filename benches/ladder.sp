@@ -105,16 +105,6 @@ let ep24 = 20 * log10((1 - fp) / fp) - 24
 let en24 = 20 * log10((1 - fn) / fn) - 24
 let worst = max(worst, max(abs(ep24), abs(en24)))
 
-echo "err0p_db = $&ep0"
-echo "err0n_db = $&en0"
-echo "err6p_db = $&ep6"
-echo "err6n_db = $&en6"
-echo "err12p_db = $&ep12"
-echo "err12n_db = $&en12"
-echo "err18p_db = $&ep18"
-echo "err18n_db = $&en18"
-echo "err24p_db = $&ep24"
-echo "err24n_db = $&en24"
 echo "ratio_err_db = $&worst"
 .endc
 

@@ -30,8 +30,6 @@ noise v(out) vin lin 1 10k 10k
 setplot noise1
 let ratio = onoise_spectrum * onoise_spectrum / $thermal
 let density = onoise_spectrum * 1e9
-echo "rppd_nv_rthz = $&density"
-echo "rppd_kohm = $rk"
 echo "rppd_noise_ratio = $&ratio"
 .endc
 

@@ -62,7 +62,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save v(outp) v(outn)
-tran 0.1n 5u 0 0.5n
+tran 0.1n 6u 0 0.5n
 wrdata settle.dat v(outp)-v(outn)
 .endc
 .end

@@ -54,10 +54,6 @@ echo "ron_tap_kohm = $&tap"
 echo "ron_force_kohm = $&force"
 echo "ron_sense_kohm = $&sense"
 echo "ron_pad_kohm = $&pad"
-echo "ron_tap_mid_kohm = $&tapmid"
-echo "ron_force_mid_kohm = $&forcemid"
-echo "ron_sense_mid_kohm = $&sensemid"
-echo "ron_pad_mid_kohm = $&padmid"
 .endc
 
 .end

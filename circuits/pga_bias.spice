@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------------
+* ============================================================================
 * pga_bias.spice  wide-swing cascode bias and Rc replica
-* ----------------------------------------------------------------------------
+* ============================================================================
 
 .subckt pga_bias iref vcm vbn vbnc1 vbnc vrc vdd vss
 
@@ -25,12 +25,14 @@ XMc1  vbnc vbnc sc1 vss sg13_lv_nmos w=2.9u l=0.5u as=0.99p ad=0.99p ps=6.48u pd
 XMc2  sc1  vbnc vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- Rc replica ------------------------------------------------------------
-* Mr1 copies the stage-2 PMOS at half its density, so r1 sits just above
-* the node-1 level; Mr2 in its own well copies that Vsg onto the triode Rc
-* devices, and the half density keeps vrc above ground at ss_cold
-XMr1  r1   r1   vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMr2  vrc  vrc  r1  r1  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb3  vrc  vbn  vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Mr1 copies the stage-2 PMOS at its density, so r1 sits at the node-1
+* level; the NMOS diode Mr2 on top of it sets the triode Rc devices' Vgs,
+* whose weak-inversion conductance then scales with the replica current
+XMr4  vrc  vbp  vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr2  vrc  vrc  r1  vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr1  r1   r1   vdd vdd sg13_lv_pmos w=1.6u l=1u as=0.54p ad=0.54p ps=3.88u pd=3.88u
+* sinks both the diode and the replica current, 2 uA
+XMb3  r1   vbn  vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- input cascode gate ----------------------------------------------------
 * Mq2 copies an input device at vcm, so q follows the tail node over

@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------------
+* ============================================================================
 * pga_cmfb.spice  output common-mode loop, differential-difference pairs
-* ----------------------------------------------------------------------------
+* ============================================================================
 
 .subckt pga_cmfb outp outn vcm vcmfb vbn vdd vss
 

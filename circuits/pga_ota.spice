@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------------
+* ============================================================================
 * pga_ota.spice  three-stage fully differential OTA
-* ----------------------------------------------------------------------------
+* ============================================================================
 * Half a drives outn and half b drives outp: vip rising pulls outn down.
 
 .subckt pga_ota vip vin outp outn vcmfb vbn vbnc1 vbnc vrc vdd vss
@@ -49,23 +49,24 @@ XM7b  c3b n2b vss vss sg13_lv_nmos w=9u l=1u as=3.06p ad=3.06p ps=18.7u pd=18.7u
 XM8a  outn vbnc c3a vss sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 XM8b  outp vbnc c3b vss sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 * loads take their gate from the output common-mode loop
-XM9a  outn vcmfb vdd vdd sg13_lv_pmos w=8.3u l=1u as=2.82p ad=2.82p ps=17.3u pd=17.3u
-XM9b  outp vcmfb vdd vdd sg13_lv_pmos w=8.3u l=1u as=2.82p ad=2.82p ps=17.3u pd=17.3u
+XM9a  outn vcmfb vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XM9b  outp vcmfb vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * ---- compensation: Cc2 and Rc across stage 2 -------------------------------
-* Rc is an rppd part that sets Rc - 1/gm2 and a triode PMOS whose gate comes
-* from a replica of M5, so its resistance follows 1/gm2 over corners; the
-* triode device sits in its own well on node 1 to match the replica's Vsg
-XMza  za1 vrc n1a n1a sg13_lv_pmos w=24u l=1u ng=4 as=4.32p ad=4.56p ps=34.4u pd=25.5u
-XMzb  zb1 vrc n1b n1b sg13_lv_pmos w=24u l=1u ng=4 as=4.32p ad=4.56p ps=34.4u pd=25.5u
-XRza  za1 za2 vss rppd w=1u l=30u b=0
-XRzb  zb1 zb2 vss rppd w=1u l=30u b=0
+* Rc is a triode NMOS biased from a replica of M5, whose resistance scales
+* as 1/gm2 over temperature and process, in series with a small rppd part;
+* Rc - 1/gm2 then also scales as 1/gm, which holds crossover's spread down
+XMza  n1a vrc za1 vss sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMzb  n1b vrc zb1 vss sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XRza  za1 za2 vss rppd w=1u l=10u b=0
+XRzb  zb1 zb2 vss rppd w=1u l=10u b=0
 * 20 pF a side puts the Rc zero near 2 MHz
 XCc2a za2 n2a cap_cmim w=115u l=115u
 XCc2b zb2 n2b cap_cmim w=115u l=115u
 
 * ---- compensation: Cc1 into the stage-3 cascode, same half -----------------
-XCc1a n1a c3a cap_cmim w=26u l=26u
-XCc1b n1b c3b cap_cmim w=26u l=26u
+* 0.3 pF; larger values lower the margin at ff_cold
+XCc1a n1a c3a cap_cmim w=14u l=14u
+XCc1b n1b c3b cap_cmim w=14u l=14u
 
 .ends pga_ota

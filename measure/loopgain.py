@@ -13,8 +13,24 @@ START_PHASE_DEG = 30.0
 
 
 def parser():
-    return data.parser("loopgain", "Phase and gain margin of a loop gain "
-                       "L written as freq, re, im.")
+    result = data.parser("loopgain", "Phase and gain margin of a loop gain "
+                         "L written as freq, re, im.")
+    result.add_argument("--loop", default="",
+                        help="loop name put inside each figure's name "
+                        "(dm gives pm_dm_deg, fc_dm_mhz, gm_dm_db)")
+    result.add_argument("--beta", type=data.number,
+                        help="feedback factor; also prints gain_db, the "
+                        "forward gain |L|/beta at the first frequency")
+    result.add_argument("--gain-only", action="store_true",
+                        help="with --beta, print gain_db alone")
+    return result
+
+
+def named(figures, loop):
+    """Put a loop name after the first word of each figure's name."""
+    if not loop:
+        return figures
+    return [(name.replace("_", f"_{loop}_", 1), value) for name, value in figures]
 
 
 def _crossings(values, level):
@@ -61,7 +77,22 @@ def measure(freq, loop):
 def main(argv=None):
     args = parser().parse_args(argv)
     table = data.read_table(args.file, 3)
-    figures = measure(table[:, 0], table[:, 1] + 1j * table[:, 2])
+    loop = table[:, 1] + 1j * table[:, 2]
+    if args.gain_only:
+        # a low-frequency sweep need not reach crossover
+        figures = []
+        if loop[0].real <= 0:
+            raise data.MeasureError("loop gain at the first frequency is not "
+                                    "positive")
+    else:
+        figures = named(measure(table[:, 0], loop), args.loop)
+    if args.beta is not None:
+        if not 0 < args.beta <= 1:
+            raise data.MeasureError(f"beta {args.beta:g} must lie in (0, 1]")
+        gain = ("gain_db", 20 * np.log10(abs(loop[0]) / args.beta))
+        figures = figures + [gain]
+    elif args.gain_only:
+        raise data.MeasureError("--gain-only needs --beta")
     data.report(figures, args.prefix)
 
 

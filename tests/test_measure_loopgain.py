@@ -150,6 +150,42 @@ def test_prefix(capsys):
     assert sorted(result) == ["cm_fc_mhz", "cm_gm_db", "cm_pm_deg"]
 
 
+def test_loop_name(capsys):
+    result = figures(capsys, "--file", CASES / "measure_ac_loop.dat",
+                     "--loop", "dm", "--prefix", "noload_")
+    assert sorted(result) == ["noload_fc_dm_mhz", "noload_gm_dm_db",
+                              "noload_pm_dm_deg"]
+
+
+@pytest.mark.parametrize("beta, expected_db", [(0.5, 20 * math.log10(2000)),
+                                               (0.05, 20 * math.log10(20000))])
+def test_forward_gain(capsys, tmp_path, beta, expected_db):
+    # a loop gain of 1000 at low frequency over beta is the forward gain
+    freq = np.logspace(0, 9, 400)
+    path = write(tmp_path / "loop.dat", freq, poles_loop(freq, 1000, [1e3, 1e8]))
+    result = figures(capsys, "--file", path, "--beta", beta)
+    assert result["gain_db"] == pytest.approx(expected_db, abs=0.01)
+
+
+def test_gain_only(capsys, tmp_path):
+    freq = np.logspace(0, 9, 400)
+    path = write(tmp_path / "loop.dat", freq, poles_loop(freq, 1000, [1e3, 1e8]))
+    result = figures(capsys, "--file", path, "--beta", 0.5, "--gain-only")
+    assert list(result) == ["gain_db"]
+    # a sweep that stops below crossover still gives the forward gain
+    low = np.logspace(0, 4, 50)
+    short = write(tmp_path / "low.dat", low, poles_loop(low, 1000, [1e3, 1e8]))
+    result = figures(capsys, "--file", short, "--beta", 0.5, "--gain-only")
+    assert result["gain_db"] == pytest.approx(20 * math.log10(2000), abs=0.01)
+    assert "needs --beta" in failure(capsys, "--file", path, "--gain-only")
+
+
+def test_beta_out_of_range_fails(capsys, tmp_path):
+    freq = np.logspace(0, 9, 400)
+    path = write(tmp_path / "loop.dat", freq, poles_loop(freq, 1000, [1e3, 1e8]))
+    assert "beta" in failure(capsys, "--file", path, "--beta", 2)
+
+
 # ----------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------

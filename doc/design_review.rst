@@ -1,0 +1,166 @@
+=============
+Design review
+=============
+
+The plan of the PGA ("PGA for the 10-bit SAR ADC: architecture") was reviewed by
+reviewers who had no part in it. They worked concrete cases by hand and with lumped
+models of the OTA, and ran no circuit simulation, so the figures in the failing-case
+column are their estimates. The plan was then fixed, and a second review of the fixed
+plan added R12 and R13.
+
+1. Findings
+===========
+
+Each finding is listed below with the case that fails, the fix taken into the plan,
+and the bench figure that shows the fix. An item whose bench or figure is not yet
+built is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - Crossover and the Rc zero both depend on Rc less 1/gm2. At 4 uA in stage 2,
+       1/gm2 moves from 8 to 12 kohm over temperature while the difference is only
+       about 3 kohm. The zero then reaches the right half-plane at ff_hot (margin
+       near 16 degrees), and crossover rises to about 10 MHz at ss_cold.
+     - Rc is an rppd resistor in series with a triode MOS biased from a replica of
+       the stage-2 device, so the 1/gm2 part tracks. Stage 2 runs at 10 uA a side,
+       and the crossover spread is held to 1.5:1 or less over the corners.
+     - loop bench: pm_dm_deg and fc_dm_mhz at all five corners. settle bench:
+       settle_ns at ff_hot. The Rc zero in the pole list is not yet built, listed
+       as pending.
+   * - R2
+     - serious
+     - Settling was budgeted as 6.9 time constants of one pole. The closed loop
+       keeps a slow real pole near the Rc zero (115 to 320 ns, 8 to 30% of the
+       step), and the saturated input pair slews node 2 through Cc2. With the zero
+       at 1 MHz or lower, slewing and linear settling together exceed 1 us at
+       ss_hot.
+     - The Rc zero is placed at three times the output pole or more (1.5 to
+       2.5 MHz) and crossover at about three times the zero. No pole-zero
+       cancellation is relied on, Cc2 is 10 to 20 pF, and the large-signal phase
+       is budgeted from the first-stage current.
+     - settle bench: settle_ns, slew_ns and linear_ns at ss_hot and ff_hot. The
+       closed-loop pole list and the slow pole's residue at 700 ns are not yet
+       built, listed as pending.
+   * - R3
+     - serious
+     - A transmission gate with both terminals at 0.6 V on a 1.08 V supply at
+       -40 C has its NMOS below threshold and its PMOS barely on. Small sense and
+       pad gates reach 60 to 300 kohm against the tester's 10 Mohm, and the gains
+       read 0.05 to 0.26 dB high at ss_cold.
+     - Every gate is sized on a DC bench at ss_cold with 0.6 V on both terminals
+       and body effect included. Tap gates are 10 kohm or less at ss_cold and
+       2.5 kohm or less at 85 C, and force, sense and pad gates are 5 kohm or less.
+     - switch bench: ron_tap_kohm, ron_force_kohm, ron_sense_kohm and ron_pad_kohm
+       at every corner. testmode bench: gain0_err_db to gain24_err_db at ss_cold.
+   * - R4
+     - serious
+     - At 24 dB with the ladder inputs undriven (test mode idle or done, a polarity
+       change, open pins) the margin is -7 to +17 degrees, and 7 to 44 degrees
+       behind a 100 kohm force gate. The tester's 10 pF on an output behind a
+       2 kohm gate leaves 24 to 37 degrees at 24 dB.
+     - The ladder inputs are held on force_n in test mode outside the P and N
+       states, and every polarity change passes through that state. Force gates are
+       5 kohm or less, and each pad has one rhigh isolation resistor shared by both
+       pad paths. The margin is 45 degrees or more at every code.
+     - loop bench: code1_pm_dm_deg to code4_pm_dm_deg and force24_pm_dm_deg.
+       testmode bench: ring figures in idle and done.
+   * - R5
+     - serious
+     - At full-scale output (0.35 and 0.85 V) each DDA pair sees 0.25 V and is
+       fully steered, so the common-mode loop loses its gain. The output common
+       mode drifts by 45 to 75 mV and the low output leaves the cascode driver's
+       range at ss_cold.
+     - The DDA gates are driven through rhigh dividers toward vcm (about 55 mV at
+       full scale), with a common-mode error of 10 mV or less at full scale.
+     - cmsweep bench: cm_err_mv and cm_loop_fs_db.
+   * - R6
+     - major
+     - The 0 dB tap impedance also drives the ladder's own capacitance and five tap
+       gates, 0.27 to 0.7 pF in all. The tap-node pole falls to 6 to 15 MHz and
+       costs 19 to 24 degrees of margin instead of 7.
+     - The input node is budgeted at 250 fF for the pair, ladder, gates and wiring,
+       and the ladder total is lowered to 120 kohm (30 kohm tap impedance at 0 dB).
+     - loop bench: pm_dm_deg. The input-node capacitance and the tap-node pole are
+       not yet built, listed as pending.
+   * - R7
+     - major
+     - The tester's 10 Mohm scales each reading by its path resistance. The sense
+       and output paths sit at different voltages (0.6 V against 0.35 to 0.85 V),
+       which left up to 0.087 dB in the gain ratio.
+     - Both pad paths pass through the same isolation resistor, gates are 5 kohm or
+       less, and the gain budget carries 0.01 dB for the path difference.
+     - testmode bench: gain0_err_db to gain24_err_db at ss_cold, against the
+       function bench's gain_err_db.
+   * - R8
+     - major
+     - The controller was undefined at its limits. A register-made
+       break-before-make never completes without the tester clock, codes 5 to 7
+       had no gain, OFFSET at code 0 would report an offset 8.4 times too low, and
+       hold = 0 had no meaning.
+     - The normal-mode decode is combinational and the tap drivers make the
+       break-before-make. Codes 5 to 7 give 24 dB, OFFSET runs at code 4, and
+       hold = 0 means 256.
+     - function bench: codes changed with the clock stopped (gain_err_db). The
+       sequencer bench cases are not yet built, listed as pending.
+   * - R9
+     - major
+     - The test sequence had 21 states. With pad settling and 24 dB settling each
+       run takes 1,100 to 1,250 clock periods and 80 to 160 s, so the 78 runs need
+       13 to 26 minutes of CI on 8 cores before faults and other rows.
+     - The first testmode run is timed and hold is set from the computed settling.
+       Gains and offset come from one deck, the ladder keeps to 40 rppd devices or
+       fewer a side, and faults are aimed at short benches. A run takes 60 s or
+       less.
+     - The per-run time log is not yet built, listed as pending. The README gives
+       the CI wall time instead.
+   * - R10
+     - major
+     - The specification asks for every zero above unity gain. With no capacitor on
+       the high-impedance output, the output pole (0.5 to 0.8 MHz) lies below
+       crossover and only a zero below crossover can return its phase. None of the
+       lumped models gave a stable design with the Rc zero above crossover.
+     - The Rc zero is the one zero below crossover, at three times the output pole
+       or more, and every other zero lies above crossover. The slow pole's residue
+       is bounded as in R2. The specification's rows are unchanged.
+     - loop bench: pm_dm_deg at every corner. The pole and zero list is not yet
+       built, listed as pending.
+   * - R11
+     - minor
+     - The offset shares (1.5 mV for the pair, 1 mV for the loads) give 5.75 mV at
+       3 sigma after division by the measured gain. That is 4% under the limit,
+       while a 30-sample sigma carries a 13% error.
+     - The pair's share is cut to 1.1 mV (25 um2 or more) and the loads' to 0.8 mV,
+       which gives 4.4 mV at 3 sigma.
+     - testmode bench: offset_mv, 30 samples at tt.
+   * - R12
+     - serious
+     - In the OFFSET state the force gate's resistance adds to the ladder input
+       resistor (7.12 kohm plus up to 5 kohm) and lowers the offset's noise gain.
+       Dividing the output offset by the sensed 24 dB gain then reads 14 to 39%
+       low, and a failing die can pass the offset row.
+     - An OFFSET_SENSE state routes the sensed ladder inputs to the pads. The
+       offset is taken as Vout(OFFSET_OUT) / G24 - Vsense(OFFSET_SENSE), which is
+       exact whatever the gate resistance.
+     - The controller's state list (rtl/pga_ctrl.sv). testmode bench: offset_mv
+       (measure/gains.py).
+   * - R13
+     - serious
+     - The loop relied on the ADC's 2 pF, which a SAR ADC disconnects during
+       conversion. With only parasitic load the output pole and crossover move up,
+       and the loop can ring into the next acquisition.
+     - None yet in the circuit.
+     - loop bench: noload_pm_dm_deg and noload_pm_cm_deg, the differential and
+       common-mode margins with the ADC switch open. settle bench:
+       reconnect_settle_ns, with the 2 pF reconnected holding the opposite
+       full-scale sample. The first cut gives noload_pm_dm_deg = 12.5 degrees at
+       fc = 29 MHz (loop bench, tt, schematic), so the item is open and on the
+       pending list.
