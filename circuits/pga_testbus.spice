@@ -108,11 +108,12 @@ xgop padp outp eo eob vdd vss pga_testbus_pad
 xgon padn outn eo eob vdd vss pga_testbus_pad
 
 * pad isolation, one resistor shared by both paths of a pad
-* 10 kohm is 3x the 3.2 kohm reactance of the tester's 10 pF at 5 MHz, so the
-* output sees mostly a resistor there and not the capacitor. Eight pad time
-* constants, pad gate included, are 0.86 us at tt and 1.4 us at ss_cold, where
-* rhigh is 45% high.
-xrp padp tp_p vss rhigh w=1u l=6.655u b=0
-xrn padn tp_n vss rhigh w=1u l=6.655u b=0
+* 20 kohm is the reactance of the tester's 10 pF at 0.8 MHz, the 24 dB
+* crossover, so the loop sees mostly a resistor there (margin 59 against
+* 42 degrees with 10 kohm, loop bench at tt). Eight pad time constants, pad
+* gate included, are 1.7 us at tt and 2.6 us at ss_cold, where rhigh is 45%
+* high.
+xrp padp tp_p vss rhigh w=1u l=13.3u b=0
+xrn padn tp_n vss rhigh w=1u l=13.3u b=0
 
 .ends pga_testbus
