@@ -34,8 +34,7 @@ set wr_vecnames
 * ---- common-mode error over +-0.5 V of differential output ------------------
 dc vinp 0.35 0.85 0.01
 let cm = (v(outp)+v(outn))/2 - v(vcm)
-let cmerr = vecmax(abs(cm))*1000
-echo "cm_err_mv = $&cmerr"
+wrdata cm.dat cm
 
 * ---- common-mode loop at full scale -----------------------------------------
 * T = (Tv Ti - 1)/(Tv + Ti + 2) as in the loop bench

@@ -78,34 +78,29 @@ x4 inp4 inn4 outp4 outn4 vip4 vin4 sel40 sel41 sel42 sel43 sel44 vdd 0 pga_ladde
 op
 
 * tap fraction from the input end, read at the ladder terminals
-let worst = 0
 let fp = (v(inp0) - v(vip0)) / (v(inp0) - v(outn0))
 let fn = (v(inn0) - v(vin0)) / (v(inn0) - v(outp0))
 let ep0 = 20 * log10((1 - fp) / fp) - 0
 let en0 = 20 * log10((1 - fn) / fn) - 0
-let worst = max(worst, max(abs(ep0), abs(en0)))
 let fp = (v(inp1) - v(vip1)) / (v(inp1) - v(outn1))
 let fn = (v(inn1) - v(vin1)) / (v(inn1) - v(outp1))
 let ep6 = 20 * log10((1 - fp) / fp) - 6
 let en6 = 20 * log10((1 - fn) / fn) - 6
-let worst = max(worst, max(abs(ep6), abs(en6)))
 let fp = (v(inp2) - v(vip2)) / (v(inp2) - v(outn2))
 let fn = (v(inn2) - v(vin2)) / (v(inn2) - v(outp2))
 let ep12 = 20 * log10((1 - fp) / fp) - 12
 let en12 = 20 * log10((1 - fn) / fn) - 12
-let worst = max(worst, max(abs(ep12), abs(en12)))
 let fp = (v(inp3) - v(vip3)) / (v(inp3) - v(outn3))
 let fn = (v(inn3) - v(vin3)) / (v(inn3) - v(outp3))
 let ep18 = 20 * log10((1 - fp) / fp) - 18
 let en18 = 20 * log10((1 - fn) / fn) - 18
-let worst = max(worst, max(abs(ep18), abs(en18)))
 let fp = (v(inp4) - v(vip4)) / (v(inp4) - v(outn4))
 let fn = (v(inn4) - v(vin4)) / (v(inn4) - v(outp4))
 let ep24 = 20 * log10((1 - fp) / fp) - 24
 let en24 = 20 * log10((1 - fn) / fn) - 24
-let worst = max(worst, max(abs(ep24), abs(en24)))
 
-echo "ratio_err_db = $&worst"
+echo "ep0 en0 ep6 en6 ep12 en12 ep18 en18 ep24 en24" > ladder.dat
+echo "$&ep0 $&en0 $&ep6 $&en6 $&ep12 $&en12 $&ep18 $&en18 $&ep24 $&en24" >> ladder.dat
 .endc
 
 .end

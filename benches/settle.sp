@@ -45,13 +45,14 @@ xpga  vdd 0 inp inn outp outn vcm iref force_p force_n tp_p tp_n
 +     ctl_fpos ctl_fneg ctl_fcom ctl_psense ctl_pout ctl_strobe ctl_done
 +     strobe done pga
 * ---- ADC: track, convert with the opposite sample preset, track again -------------
-* the sampling switch opens at 3 us; the capacitors are preset to the
-* opposite full-scale sample and reconnected at 3.8 us
-vsamp  samp  0 pwl(0 {vdd} 3u {vdd} 3.001u 0 3.8u 0 3.801u {vdd})
-vsampb sampb 0 pwl(0 0 3u 0 3.001u {vdd} 3.8u {vdd} 3.801u 0)
+* the sampling switch opens at 5 us, 3.5 us after the step so that the slow
+* tail has died out; the capacitors are preset to the opposite full-scale
+* sample and reconnected at 5.8 us
+vsamp  samp  0 pwl(0 {vdd} 5u {vdd} 5.001u 0 5.8u 0 5.801u {vdd})
+vsampb sampb 0 pwl(0 0 5u 0 5.001u {vdd} 5.8u {vdd} 5.801u 0)
 xadcp outp topp samp sampb vdd 0 adc_input
 xadcn outn topn samp sampb vdd 0 adc_input
-vpre   pre  0 pwl(0 0 3.1u 0 3.101u {vdd} 3.7u {vdd} 3.701u 0)
+vpre   pre  0 pwl(0 0 5.1u 0 5.101u {vdd} 5.7u {vdd} 5.701u 0)
 vpresp presp 0 0.35
 vpresn presn 0 0.85
 xprep  presp pre topp 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -62,7 +63,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save v(outp) v(outn)
-tran 0.1n 6u 0 0.5n
+tran 0.1n 8u 0 0.5n
 wrdata settle.dat v(outp)-v(outn)
 .endc
 .end

@@ -32,28 +32,16 @@ xprobesense sa sb sw switch_probe
 xprobepad   pa pb sw switch_probe
 
 .control
+set wr_singlescale
+set wr_vecnames
 dc vsw 0.3 0.9 0.01
 
-* resistance in kohm, worst over the sweep and at 0.6 V
+* resistance in kohm over the sweep
 let rtap   = (v(ta) - v(tb)) / 1e-3
 let rforce = (v(fa) - v(fb)) / 1e-3
 let rsense = (v(sa) - v(sb)) / 1e-3
 let rpad   = (v(pa) - v(pb)) / 1e-3
-* sweep point 30 is 0.6 V
-let mid = 30
-let tap   = vecmax(rtap)
-let force = vecmax(rforce)
-let sense = vecmax(rsense)
-let pad   = vecmax(rpad)
-let tapmid   = rtap[mid]
-let forcemid = rforce[mid]
-let sensemid = rsense[mid]
-let padmid   = rpad[mid]
-
-echo "ron_tap_kohm = $&tap"
-echo "ron_force_kohm = $&force"
-echo "ron_sense_kohm = $&sense"
-echo "ron_pad_kohm = $&pad"
+wrdata ron.dat rtap rforce rsense rpad
 .endc
 
 .end

@@ -87,13 +87,15 @@ The parameter ``{vdd}`` is not visible inside a ``.control`` block, so the per-c
 10. Pad load in the test states
 ===============================
 
-At 24 dB the tester's 10 pF behind the 10 kohm pad resistor loads the output near
+At 24 dB the tester's 10 pF behind a 10 kohm pad resistor loaded the output near
 the 0.4 to 0.9 MHz crossover of that code, so the margin with the pads on the
-outputs is 42 to 46 degrees (loop bench, force24_pm_dm_deg, tt, ff_hot and ss_cold,
-schematic). The output then settles slowly into the done state, and the gain readings
-at 12 to 24 dB carry that error (testmode bench, gain12_err_db to gain24_err_db).
-No fix is taken into this cut. A larger pad resistor trades the margin against the
-pad settling time and so against the hold count, and the case is on the pending list.
+outputs was 42 to 46 degrees (loop bench, force24_pm_dm_deg, schematic, full run
+before the change). The output rang at about 0.4 MHz into the OUT and done states.
+The pad resistor is now 20 kohm, the reactance of 10 pF at 0.8 MHz, which gives 51
+to 59 degrees over the five corners (``signoff sim signoff/pga.toml loop``,
+schematic). The test-mode gains at 18 and 24 dB still read high or low by up to
+2 dB with hold = 16 (testmode bench, schematic), because that hold is shorter than
+the 24 dB settling with the pads plus eight pad time constants (item 13).
 
 11. Noise of the stage-1 loads
 ==============================
@@ -105,3 +107,34 @@ gm, and about 18 uVrms in the input pair. The stages after node 1 add the rest n
 1 MHz, where the first stage's gain has fallen to about one. No fix is taken into
 this cut. The loads need a lower gm/Id, which lowers node 1 and the cascode headroom
 at ss_cold, so the fix is a retune of stage 1 and is on the pending list.
+
+12. Loop with the ADC switch open
+=================================
+
+With the ADC's sampling switch open, only parasitic capacitance loads the outputs.
+The loop gain above the Rc zero then stays flat at about 15 dB up to the tap-node
+and stage-2 poles instead of falling as 1/(s C_L), so crossover moves to 20 to
+42 MHz and the margin falls to -4.3 degrees at ff_cold and 1.9 degrees at ff_hot
+(loop bench, noload_pm_dm_deg, schematic). A sweep of Cc1 from 0.06 to 7.5 pF and of
+the rppd part of Rc (loop bench by hand at tt, ss_hot and ff_cold) raised the ff_cold
+figure to 30 degrees at most, while the loaded crossover fell to 2.3 MHz at ss_hot
+and the loaded margin to 53 degrees at ff_cold. The compensation of the plan sets
+crossover with C_L, so no size within it is stable with only parasitic load. The
+case stays open on the pending list, and the reconnect bench shows that the 2 pF
+returns to 0.1% in 401 to 694 ns after the switch closes (settle bench,
+reconnect_settle_ns, schematic).
+
+13. Test-mode run time
+======================
+
+A testmode run takes 1.0 to 1.1 s of simulation per microsecond on one thread,
+because each edge of the 10 MHz clock is an event that cuts the analog time step
+(about 20 time points a clock against 1 with the clock stopped, standalone ngspice
+runs at tt). Slower edges, a sine clock, a larger maximum step and trapezoidal
+integration changed this by 10% or less. With hold = 16 the run covers 40.5 us and
+took 50 to 74 s in the full sign-off run with eight runs sharing eight cores. A
+standalone run at tt with hold = 32 read every gain to 0.008 dB except 24 dB, which
+still read 0.25 dB low because the 24 dB loop with the pads had not settled, and it
+simulates 78 us. A hold that settles the 24 dB reading therefore at least doubles the
+run time, the 60 s target per run is missed, and the case is on the pending list.
+

@@ -71,8 +71,10 @@ built is on the pending list.
        states, and every polarity change passes through that state. Force gates are
        5 kohm or less, and each pad has one rhigh isolation resistor shared by both
        pad paths. The margin is 45 degrees or more at every code.
-     - loop bench: code1_pm_dm_deg to code4_pm_dm_deg and force24_pm_dm_deg.
-       testmode bench: ring figures in idle and done.
+     - loop bench: code1_pm_dm_deg to code4_pm_dm_deg and force24_pm_dm_deg, 51 to
+       59 degrees with the pads through 20 kohm (schematic). testmode bench:
+       idle_ring_mv and done_ring_mv. The done state still rings for about 3 us
+       after the last reading, which is open and on the pending list.
    * - R5
      - serious
      - At full-scale output (0.35 and 0.85 V) each DDA pair sees 0.25 V and is
@@ -120,8 +122,9 @@ built is on the pending list.
        Gains and offset come from one deck, the ladder keeps to 40 rppd devices or
        fewer a side, and faults are aimed at short benches. A run takes 60 s or
        less.
-     - The per-run time log is not yet built, listed as pending. The README gives
-       the CI wall time instead.
+     - The README gives the CI wall time. A testmode run at hold = 16 took 50 to
+       74 s in the full sign-off run, so the 60 s target is open and on the
+       pending list.
    * - R10
      - major
      - The specification asks for every zero above unity gain. With no capacitor on
@@ -157,10 +160,14 @@ built is on the pending list.
      - The loop relied on the ADC's 2 pF, which a SAR ADC disconnects during
        conversion. With only parasitic load the output pole and crossover move up,
        and the loop can ring into the next acquisition.
-     - None yet in the circuit.
+     - None in the circuit. A sweep of Cc1 and Rc found no size that is stable
+       with parasitic load alone while keeping the loaded rows, so a fixed load or
+       a change of compensation is needed.
      - loop bench: noload_pm_dm_deg and noload_pm_cm_deg, the differential and
        common-mode margins with the ADC switch open. settle bench:
        reconnect_settle_ns, with the 2 pF reconnected holding the opposite
-       full-scale sample. The first cut gives noload_pm_dm_deg = 12.5 degrees at
-       fc = 29 MHz (loop bench, tt, schematic), so the item is open and on the
-       pending list.
+       full-scale sample. The first cut gives noload_pm_dm_deg of -4.3 degrees at
+       ff_cold, 1.9 at ff_hot and 24.8 at tt, with crossover at 28 to 42 MHz (loop
+       bench, schematic), so the item is open and on the pending list. The
+       common-mode margin with no load is 55 to 88 degrees, and
+       reconnect_settle_ns is 401 to 694 ns.
