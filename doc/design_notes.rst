@@ -138,3 +138,33 @@ still read 0.25 dB low because the 24 dB loop with the pads had not settled, and
 simulates 78 us. A hold that settles the 24 dB reading therefore at least doubles the
 run time, the 60 s target per run is missed, and the case is on the pending list.
 
+14. Slow settling tail
+======================
+
+The 0 dB step leaves a tail of one sign from about 800 ns on, with a time constant
+of 0.41 to 0.95 us and 0.031 to 0.092% of the step at 700 ns, against the 0.05%
+budget of the slow closed-loop pole (settle bench, tail_tau_ns and tail_700_pct,
+``signoff sim signoff/pga.toml settle``, schematic). The first settle record ended
+1.5 us after the step, where the output still moved by 100 to 300 uV, so the final
+value was off by about the budget itself and no fit held. The ADC switch now opens
+3.5 us after the step. The tail is slower than the Rc zero predicts, which points to
+a doublet in stage 1 or 2 (the local common-mode loops or the Rc replica), and the
+case is on the pending list.
+
+15. Common-mode loop gain at full scale
+=======================================
+
+The first common-mode loop had only 6 to 9 dB of loop gain at idle and 2.2 to
+4.7 dB at full-scale output, so the output common mode moved by 10 to 29 mV over
+the swing (cmsweep bench, schematic, full run). Two thirds of the loss at full scale
+was in the DDA, whose pairs lose gm when steered, and the output stage draws about
+0.6 uA more at full scale, which needs vcmfb 5 mV lower. The divider side of each
+pair is now copied into vcmfb through a 2.1 Mohm and 0.26 pF filter (300 kHz), which
+nearly triples the DC gain and leaves the crossover region unchanged, and matched
+tail units return the copied current. The divider-side devices are 12% wider, so
+the vcm side gains current as the output swings either way. The error is now 1.4 to
+6.3 mV and the full-scale gain 9.8 to 13.2 dB, with a common-mode margin of 88 to
+101 degrees (``signoff sim signoff/pga.toml cmsweep`` and ``loop``, schematic). An
+unfiltered copy lowered the no-load margin to 3 to 17 degrees, and a 1 pF filter
+slowed start-up to 13.5 us at ss_cold.
+

@@ -47,9 +47,12 @@ built is on the pending list.
        2.5 MHz) and crossover at about three times the zero. No pole-zero
        cancellation is relied on, Cc2 is 10 to 20 pF, and the large-signal phase
        is budgeted from the first-stage current.
-     - settle bench: settle_ns, slew_ns and linear_ns at ss_hot and ff_hot. The
-       closed-loop pole list and the slow pole's residue at 700 ns are not yet
-       built, listed as pending.
+     - settle bench: settle_ns, slew_ns and linear_ns at every corner, and the
+       slow pole's share at 700 ns from a one-exponential fit of the settling
+       tail (tail_700_pct, row slow_residue, 0.05% or less). The fit gives 0.031
+       to 0.092% with tau of 0.41 to 0.95 us (schematic), so the row is open and
+       on the pending list. The closed-loop pole list is not yet built, listed as
+       pending.
    * - R3
      - serious
      - A transmission gate with both terminals at 0.6 V on a 1.08 V supply at
