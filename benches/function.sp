@@ -33,8 +33,9 @@ rh5   hold_s ctl_hold5 1k
 rh6   hold_s ctl_hold6 1k
 rh7   hold_s ctl_hold7 1k
 
-* ---- signal: +0.4 V then -0.4 V of differential output at each code ----------
-.param a0=0.8 a1={0.8/1.99526} a2={0.8/3.98107} a3={0.8/7.94328} a4={0.8/15.8489}
+* ---- signal: +0.5 V then -0.5 V of differential output at each code ----------
+* a is the differential input, so each output swings 0.35 to 0.85 V
+.param a0=0.5 a1={0.5/1.99526} a2={0.5/3.98107} a3={0.5/7.94328} a4={0.5/15.8489}
 vinp  inp_s 0 pwl(0 {0.6+a0/2} 3u {0.6+a0/2} 3.01u {0.6-a0/2} 6u {0.6-a0/2}
 + 6.01u {0.6+a1/2} 9u {0.6+a1/2} 9.01u {0.6-a1/2} 12u {0.6-a1/2}
 + 12.01u {0.6+a2/2} 15u {0.6+a2/2} 15.01u {0.6-a2/2} 18u {0.6-a2/2}

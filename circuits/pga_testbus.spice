@@ -108,12 +108,11 @@ xgop padp outp eo eob vdd vss pga_testbus_pad
 xgon padn outn eo eob vdd vss pga_testbus_pad
 
 * pad isolation, one resistor shared by both paths of a pad
-* 20 kohm is the reactance of the tester's 10 pF at 0.8 MHz, the 24 dB
-* crossover, so the loop sees mostly a resistor there (margin 59 against
-* 42 degrees with 10 kohm, loop bench at tt). Eight pad time constants, pad
-* gate included, are 1.7 us at tt and 2.6 us at ss_cold, where rhigh is 45%
-* high.
-xrp padp tp_p vss rhigh w=1u l=13.3u b=0
-xrn padn tp_n vss rhigh w=1u l=13.3u b=0
+* 15 kohm trades the 24 dB margin with the tester's 10 pF on the outputs
+* (42 degrees at 10 kohm, 52 at 20 kohm, loop bench at tt) against the pad
+* time constant, 0.25 us at ss_cold with the gate and rhigh 45% high, which
+* must settle within the 1.5 us from a state change to its strobe at hold = 16.
+xrp padp tp_p vss rhigh w=1u l=10u b=0
+xrn padn tp_n vss rhigh w=1u l=10u b=0
 
 .ends pga_testbus

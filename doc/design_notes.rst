@@ -91,11 +91,14 @@ At 24 dB the tester's 10 pF behind a 10 kohm pad resistor loaded the output near
 the 0.4 to 0.9 MHz crossover of that code, so the margin with the pads on the
 outputs was 42 to 46 degrees (loop bench, force24_pm_dm_deg, schematic, full run
 before the change). The output rang at about 0.4 MHz into the OUT and done states.
-The pad resistor is now 20 kohm, the reactance of 10 pF at 0.8 MHz, which gives 51
-to 59 degrees over the five corners (``signoff sim signoff/pga.toml loop``,
-schematic). The test-mode gains at 18 and 24 dB still read high or low by up to
-2 dB with hold = 16 (testmode bench, schematic), because that hold is shorter than
-the 24 dB settling with the pads plus eight pad time constants (item 13).
+A 20 kohm pad resistor gave 51 to 59 degrees over the five corners, but its pad
+time constant (0.33 us at ss_cold) left the 0 dB reading 0.17 dB high at ss_cold
+with hold = 16 (testmode bench, full run). The pad resistor is now 15 kohm, which
+gives 47 to 53 degrees (``signoff sim signoff/pga.toml loop``, schematic) and a
+0 dB reading of 0.084 dB at ss_cold, 3 sigma of 12 samples (``signoff sim
+signoff/pga.toml testmode --corner ss_cold``, schematic). The test-mode gains at 6
+to 24 dB still read high by 0.1 to 1.4 dB at ss_cold, because hold = 16 is shorter
+than the 24 dB settling with the pads plus eight pad time constants (item 13).
 
 11. Noise of the stage-1 loads
 ==============================
@@ -167,4 +170,15 @@ the vcm side gains current as the output swings either way. The error is now 1.4
 101 degrees (``signoff sim signoff/pga.toml cmsweep`` and ``loop``, schematic). An
 unfiltered copy lowered the no-load margin to 3 to 17 degrees, and a 1 pF filter
 slowed start-up to 13.5 us at ss_cold.
+
+16. Function bench over full scale
+==================================
+
+The function bench drove 0.8 V of differential input at 0 dB and the same output
+at every code, so each output swung from 0.16 to 0.96 V, well past the 0.35 to
+0.85 V of the 1 V full scale. The stage-3 driver then left saturation and the
+24 dB gain read 0.122 dB low at ss_hot (function bench, full run). The bench now
+drives 0.5 V peak of differential output, the full scale, and the worst error is
+0.011 dB over the five corners (``signoff sim signoff/pga.toml function``,
+schematic).
 
