@@ -25,14 +25,16 @@ XMc1  vbnc vbnc sc1 vss sg13_lv_nmos w=2.9u l=0.5u as=0.99p ad=0.99p ps=6.48u pd
 XMc2  sc1  vbnc vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- Rc replica ------------------------------------------------------------
-* Mr1 copies the stage-2 PMOS at its density, so r1 sits at the node-1
+* Mr1 copies the stage-1 PMOS load at its density, so r1 sits at the node-1
 * level; the NMOS diode Mr2 on top of it sets the triode Rc devices' Vgs,
 * whose weak-inversion conductance then scales with the replica current
 XMr4  vrc  vbp  vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMr2  vrc  vrc  r1  vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMr1  r1   r1   vdd vdd sg13_lv_pmos w=1.6u l=1u as=0.54p ad=0.54p ps=3.88u pd=3.88u
-* sinks both the diode and the replica current, 2 uA
-XMb3  r1   vbn  vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr1  r1   r1   vdd vdd sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* sinks both the diode and the replica current, 5 uA. A whole unit of the
+* reference diode follows the tail over process; a 1 um wide device drifted
+* by 27% between ss and ff and moved Rc with it
+XMb3  r1   vbn  vss vss sg13_lv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * ---- input cascode gate ----------------------------------------------------
 * Mq2 copies an input device at vcm, so q follows the tail node over

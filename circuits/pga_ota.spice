@@ -2,71 +2,92 @@
 * pga_ota.spice  three-stage fully differential OTA
 * ============================================================================
 * Half a drives outn and half b drives outp: vip rising pulls outn down.
+* Wide devices are split into fingers of 8 um or less. The kit's PSP model
+* loses current on single lv PMOS fingers wider than about 16 um, and the
+* lv NMOS current density changes with finger width.
 
 .subckt pga_ota vip vin outp outn vcmfb vbn vbnc1 vbnc vrc vdd vss
 
 * ---- stage 1: input pair ---------------------------------------------------
-* 25 um2 per device keeps the pair's offset near 1.1 mV sigma; 8 uA at
-* L = 2 um sits in weak inversion for gm1 near 150 uS
-XM1a  k1a vip tail1 vss sg13_lv_nmos w=12.5u l=2u as=4.25p ad=4.25p ps=25.7u pd=25.7u
-XM1b  k1b vin tail1 vss sg13_lv_nmos w=12.5u l=2u as=4.25p ad=4.25p ps=25.7u pd=25.7u
+* 32 um2 per device, above the 25 um2 that the offset needs, trims the
+* pair's flicker noise; at 10 uA and W/L = 32 the pair sits near weak
+* inversion, gm1 near 240 uS at tt
+XM1a  k1a vip tail1 vss sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM1b  k1b vin tail1 vss sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 * cascodes: the NMOS gm/gds is only 25 to 40 here, so the pair needs them
 * for gain; vbnc1 rides on a replica of the tail node
 XM2a  n1a vbnc1 k1a vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XM2b  n1b vbnc1 k1b vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* tail 15 uA, three fingers of the 5 uA bias diode
-XMt1  tail1 vbn vss vss sg13_lv_nmos w=7.5u l=2u ng=3 as=1.49p ad=1.9p ps=13.1u pd=8.64u
+* tail 20 uA, four fingers of the 5 uA bias diode
+XMt1  tail1 vbn vss vss sg13_lv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
 * ---- stage 1: loads with local common mode ---------------------------------
 * the rhigh pair senses the node-1 common mode, so the loads act as diodes
 * for common mode and as current sources for the differential signal
-XM3a  n1a cm1 vdd vdd sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.7u pd=24.7u
-XM3b  n1b cm1 vdd vdd sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+* 24u/2u: four times the gate area of a 12u/1u load cuts its flicker noise,
+* the largest term at node 1, by four at the same gm
+XM3a  n1a cm1 vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XM3b  n1b cm1 vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 * 2 Mohm each, about the PMOS load's own ro
 XRcm1a n1a cm1 vss rhigh w=0.5u l=680u b=0
 XRcm1b n1b cm1 vss rhigh w=0.5u l=680u b=0
 
 * ---- stage 2: common-source PMOS -------------------------------------------
-* 1.33 x the stage-1 load at the same density gives 10 uA a side, more than
-* half the tail, so node 2 follows the whole tail current through Cc2; weak
-* inversion keeps 1/gm2 small against Rc
-XM5a  n2a n1a vdd vdd sg13_lv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
-XM5b  n2b n1b vdd vdd sg13_lv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+* 12.4 uA a side, more than half the tail, so node 2 follows the whole tail
+* current through Cc2. L = 1 um keeps the gate load on node 1 small, since
+* it sets the pole with Rc; the ratio to the 2 um load stays within 3% of
+* its tt value over the corners
+XM5a  n2a n1a vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XM5b  n2b n1b vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * ---- stage 2: loads with local common mode ---------------------------------
-* 1.4 uA/um keeps the stage-3 driver near weak inversion, so it saturates
+* 1.8 uA/um keeps the stage-3 driver near weak inversion, so it saturates
 * with the low cascode source that the 0.35 V output swing allows
-XM6a  n2a cm2 vss vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XM6b  n2b cm2 vss vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XM6a  n2a cm2 s6a vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XM6b  n2b cm2 s6b vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
 XRcm2a n2a cm2 vss rhigh w=0.5u l=340u b=0
 XRcm2b n2b cm2 vss rhigh w=0.5u l=340u b=0
+* same degeneration as the driver, so the pair stays a 1:1 mirror
+XRs6a s6a vss vss rppd w=1u l=12u b=0
+XRs6b s6b vss vss rppd w=1u l=12u b=0
 
 * ---- stage 3: cascoded common-source output --------------------------------
-* driver mirrors the stage-2 load, 1.4 x for 14 uA a side
-XM7a  c3a n2a vss vss sg13_lv_nmos w=9u l=1u as=3.06p ad=3.06p ps=18.7u pd=18.7u
-XM7b  c3b n2b vss vss sg13_lv_nmos w=9u l=1u as=3.06p ad=3.06p ps=18.7u pd=18.7u
+* driver mirrors the stage-2 load 1:1, 12 uA a side
+XM7a  c3a n2a s7a vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XM7b  c3b n2b s7b vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
+* 3.2 kohm cuts the driver's gm by a third and part of its spread over
+* temperature, so the same crossover takes a larger Rc against a smaller
+* Cc2, and the stage-2 and stage-3 noise seen at the input falls with it.
+* 5.3 kohm leaves too little stage-3 gain with the output near the rail,
+* and the 24 dB code then settles 0.16 dB short at ss_hot
+XRs7a s7a vss vss rppd w=1u l=12u b=0
+XRs7b s7b vss vss rppd w=1u l=12u b=0
 * wide short cascode keeps c3 low so the output reaches 0.35 V
 XM8a  outn vbnc c3a vss sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 XM8b  outp vbnc c3b vss sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-* loads take their gate from the output common-mode loop
-XM9a  outn vcmfb vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XM9b  outp vcmfb vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* loads take their gate from the output common-mode loop; sized to the
+* driver current so that the loop's pairs balance at tt
+XM9a  outn vcmfb vdd vdd sg13_lv_pmos w=7.1u l=1u as=2.41p ad=2.41p ps=14.88u pd=14.88u
+XM9b  outp vcmfb vdd vdd sg13_lv_pmos w=7.1u l=1u as=2.41p ad=2.41p ps=14.88u pd=14.88u
 
 * ---- compensation: Cc2 and Rc across stage 2 -------------------------------
-* Rc is a triode NMOS biased from a replica of M5, whose resistance scales
-* as 1/gm2 over temperature and process, in series with a small rppd part;
-* Rc - 1/gm2 then also scales as 1/gm, which holds crossover's spread down
-XMza  n1a vrc za1 vss sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XMzb  n1b vrc zb1 vss sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* Rc is a triode NMOS biased from a replica of the stage-1 load, whose
+* resistance scales as 1/gm2 over temperature and process; Rc - 1/gm2 then
+* also scales as 1/gm, which holds crossover's spread down. Rc is 12.3 kohm
+* at tt, about twice 1/gm2, so a tracking error is not magnified much. The
+* rppd part is highest at the slow corners, where crossover is lowest
+XMza  n1a vrc za1 vss sg13_lv_nmos w=5.15u l=1u as=1.75p ad=1.75p ps=10.98u pd=10.98u
+XMzb  n1b vrc zb1 vss sg13_lv_nmos w=5.15u l=1u as=1.75p ad=1.75p ps=10.98u pd=10.98u
 XRza  za1 za2 vss rppd w=1u l=10u b=0
 XRzb  zb1 zb2 vss rppd w=1u l=10u b=0
-* 20 pF a side puts the Rc zero near 2 MHz
-XCc2a za2 n2a cap_cmim w=115u l=115u
-XCc2b zb2 n2b cap_cmim w=115u l=115u
+* 16.6 pF a side puts the Rc zero near 1.6 MHz
+XCc2a za2 n2a cap_cmim w=105u l=105u
+XCc2b zb2 n2b cap_cmim w=105u l=105u
 
 * ---- compensation: Cc1 into the stage-3 cascode, same half -----------------
-* 0.3 pF; larger values lower the margin at ff_cold
-XCc1a n1a c3a cap_cmim w=14u l=14u
-XCc1b n1b c3b cap_cmim w=14u l=14u
+* 0.5 pF; each extra 0.1 pF lowers crossover by about 1%, which trims it
+* into the 3.5 to 7 MHz window at both ss_hot and ff_cold
+XCc1a n1a c3a cap_cmim w=18u l=18u
+XCc1b n1b c3b cap_cmim w=18u l=18u
 
 .ends pga_ota

@@ -74,8 +74,8 @@ built is on the pending list.
        states, and every polarity change passes through that state. Force gates are
        5 kohm or less, and each pad has one rhigh isolation resistor shared by both
        pad paths. The margin is 45 degrees or more at every code.
-     - loop bench: code1_pm_dm_deg to code4_pm_dm_deg and force24_pm_dm_deg, 51 to
-       59 degrees with the pads through 20 kohm (schematic). testmode bench:
+     - loop bench: code1_pm_dm_deg to code4_pm_dm_deg and force24_pm_dm_deg, 47 to
+       53 degrees with the pads through 15 kohm (schematic). testmode bench:
        idle_ring_mv and done_ring_mv. The done state still rings for about 3 us
        after the last reading, which is open and on the pending list.
    * - R5

@@ -22,6 +22,9 @@ def parser():
                         help="final value is the mean over this last window (s)")
     result.add_argument("--until", type=data.number,
                         help="end of the record taken (s); default: all of it")
+    result.add_argument("--residue-at", type=data.number,
+                        help="also print residue_pct, the largest error from "
+                        "this time after the step on, in % of the step (s)")
     result.add_argument("--band", type=data.number,
                         help="absolute settling band (V) for a disturbance "
                         "with no step; prints settle_ns alone")
@@ -48,7 +51,7 @@ def recover(time, v, t_event, band, final_window=50e-9):
     return [("settle_ns", (settled - t_event) * 1e9)]
 
 
-def measure(time, v, t_step, tol=0.001, final_window=50e-9):
+def measure(time, v, t_step, tol=0.001, final_window=50e-9, residue_at=None):
     if not 0 < tol < SLEW_BAND:
         raise data.MeasureError(f"tolerance {tol:g} must lie between 0 and "
                                 f"{SLEW_BAND:g}")
@@ -79,9 +82,20 @@ def measure(time, v, t_step, tol=0.001, final_window=50e-9):
 
     settle_ns = (settled - t_step) * 1e9
     slew_ns = (slewed - t_step) * 1e9
-    return [("settle_ns", settle_ns),
-            ("slew_ns", slew_ns),
-            ("linear_ns", settle_ns - slew_ns)]
+    figures = [("settle_ns", settle_ns),
+               ("slew_ns", slew_ns),
+               ("linear_ns", settle_ns - slew_ns)]
+
+    # residue envelope
+    if residue_at is not None:
+        if residue_at <= 0 or t_step + residue_at >= time[-1] - final_window:
+            raise data.MeasureError(f"residue time {residue_at:g} s must lie "
+                                    "after the step and before the final "
+                                    "window")
+        late = time >= t_step + residue_at
+        residue = np.max(np.abs(v[late] - final)) / abs(step)
+        figures.append(("residue_pct", 100 * residue))
+    return figures
 
 
 def main(argv=None):
@@ -96,7 +110,7 @@ def main(argv=None):
                           args.final_window)
     else:
         figures = measure(table[:, 0], table[:, 1], args.t_step, args.tol,
-                          args.final_window)
+                          args.final_window, args.residue_at)
     data.report(figures, args.prefix)
 
 

@@ -209,3 +209,59 @@ def test_until_before_record_fails(capsys, tmp_path):
     err = failure(capsys, "--file", write(tmp_path / "s.dat", time + 1e-6, v),
                   "--t-step", T_STEP, "--until", 0.5e-6)
     assert "no record" in err
+
+
+# ----------------------------------------------------------------------
+# Residue envelope
+# ----------------------------------------------------------------------
+
+def humped_step(initial, step, hump, stop=5e-6):
+    # main settling plus a slow term of the opposite sign that peaks near
+    # 1.2 us after the step, as a slow doublet leaves it
+    time = np.arange(0, stop, 0.5e-9)
+    since = np.clip(time - T_STEP, 0, None)
+    main = 1 - np.exp(-since / 50e-9)
+    slow = hump * (np.exp(-since / 600e-9) - np.exp(-since / 300e-9)) / 0.25
+    v = np.where(time >= T_STEP, initial + step * (main - slow), initial)
+    return time, v
+
+
+@pytest.mark.parametrize("initial, step", [(-0.5, 1.0), (0.5, -1.0)])
+def test_residue_is_the_largest_late_error(capsys, tmp_path, initial, step):
+    path = write(tmp_path / "h.dat", *humped_step(initial, step, 3e-4))
+    result = figures(capsys, "--file", path, "--t-step", T_STEP,
+                     "--residue-at", "700n")
+    # the slow term peaks at 600n*300n/300n*ln2 = 416 ns, so from 700 ns on
+    # the largest error is its value at 700 ns
+    since = 700e-9
+    expected = 3e-4 * (math.exp(-since / 600e-9) - math.exp(-since / 300e-9)) / 0.25
+    assert result["residue_pct"] == pytest.approx(100 * expected, rel=0.01)
+
+
+@pytest.mark.parametrize("hump", [2e-4, 4e-4])
+def test_residue_scales_with_the_slow_term(capsys, tmp_path, hump):
+    path = write(tmp_path / "h.dat", *humped_step(-0.5, 1.0, hump))
+    result = figures(capsys, "--file", path, "--t-step", T_STEP,
+                     "--residue-at", "700n")
+    since = 700e-9
+    expected = hump * (math.exp(-since / 600e-9) - math.exp(-since / 300e-9)) / 0.25
+    assert result["residue_pct"] == pytest.approx(100 * expected, rel=0.01)
+
+
+def test_residue_takes_a_later_peak(capsys, tmp_path):
+    # a residue of 0.1% at 700 ns and a larger one of 0.2% at 1.5 us
+    time = np.arange(0, 4e-6, 0.5e-9)
+    since = np.clip(time - T_STEP, 0, None)
+    v = np.where(time >= T_STEP, -0.5 + (1 - np.exp(-since / 50e-9)), -0.5)
+    v = v + np.where(np.abs(time - (T_STEP + 700e-9)) < 1e-9, 1e-3, 0)
+    v = v - np.where(np.abs(time - (T_STEP + 1.5e-6)) < 1e-9, 2e-3, 0)
+    path = write(tmp_path / "p.dat", time, v)
+    result = figures(capsys, "--file", path, "--t-step", T_STEP,
+                     "--residue-at", "700n", "--tol", "0.003")
+    assert result["residue_pct"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_residue_time_past_the_record_fails(capsys, tmp_path):
+    path = write(tmp_path / "h.dat", *humped_step(-0.5, 1.0, 3e-4, stop=2e-6))
+    assert "residue time" in failure(capsys, "--file", path, "--t-step",
+                                     T_STEP, "--residue-at", "2u")

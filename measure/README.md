@@ -34,7 +34,7 @@ The columns and figures of each command are listed below.
 
 | Command | Columns | Arguments | Figures |
 |---|---|---|---|
-| settle | time, v | `--t-step`, `--tol` 0.001, `--final-window` 50e-9 | settle_ns, slew_ns, linear_ns |
+| settle | time, v | `--t-step`, `--tol` 0.001, `--final-window` 50e-9, `--until`, `--residue-at`, `--band` | settle_ns, slew_ns, linear_ns, residue_pct |
 | loopgain | freq, re, im of L | | pm_deg, fc_mhz, gm_db |
 | residue | ngspice pole and zero lines | `--dc-gain`, `--at` 700e-9 | slow_pole_khz, residue_pct, zero_mhz |
 | gains | time, v(tp_p) - v(tp_n), strobe | `--vdd` | gain0_err_db to gain24_err_db, offset_mv |
@@ -42,7 +42,6 @@ The columns and figures of each command are listed below.
 | ringing | time, v | `--from`, `--to` | ring_mv |
 | function | code, vin, vout | | gain_err_db |
 | thd | time, v | `--freq`, `--periods`, `--harmonics` 9 | thd_db |
-| tail | time, v | `--t-step`, `--until`, `--from` 500e-9, `--to` 1200e-9, `--floor` 20e-6, `--at` 700e-9 | tail_tau_ns, tail_700_pct, tail_fit_rms |
 | worst | named columns, one or more rows | `--figure` NAME=COLUMN[,COLUMN...], `--scale` 1 | one figure per `--figure` |
 
 ### 3.1 settle
@@ -53,7 +52,10 @@ value less the mean over the 20 ns before `--t-step`. The settling time runs fro
 record. The slewing time ends when the output first comes within 10% of the step,
 and the linear time is the difference. The last 10% of the record must lie inside
 the settling band. The transient needs a maximum step well below the settling band's
-time resolution (0.5 ns is usual).
+time resolution (0.5 ns is usual). With `--residue-at`, residue_pct is the largest
+|v - final| from that time after the step to the end, in percent of the step.
+`--until` cuts the record before a later event, and `--band` instead measures the
+recovery from a disturbance with no step into an absolute band.
 
 ### 3.2 loopgain
 
@@ -97,19 +99,7 @@ harmonic amplitudes are read from their DFT bins. The transient's largest step i
 that span must be below the period / 250, since linear resampling of a coarser
 record adds distortion near -80 dB.
 
-### 3.7 tail
-
-The final value is the mean over the last 50 ns of the record (cut at `--until`),
-and the step is that value less the mean over the 20 ns before `--t-step`. The
-settling error is fitted as A exp(-t/tau) by least squares on ln|e| over `--from` to
-`--to` after the step, ending early where |e| first falls under `--floor`. The fit
-is refused when the error changes sign above the floor in the window, when fewer
-than 10 samples or 200 ns remain, or when the rms residual of ln|e| exceeds 0.1.
-The record must settle well before `--until`, since an error left in the final
-value bends the fitted tail (a 250 ns tail cut 1.45 us after the step reads tau
-about 10% low).
-
-### 3.8 worst
+### 3.7 worst
 
 The header names the columns (as `wrdata` with `wr_vecnames` writes it, or a line
 the bench echoes), and each following line is one row. Each figure is the largest
@@ -130,7 +120,6 @@ The lines below are the ones each bench needs in its `.control` block, with the
 | ringing | `wrdata ring.dat v(outp)-v(outn)` | `python3 -m measure.ringing --file ring.dat --from 5u --to 9u` |
 | function | `echo "code vin vout" > function.dat`, then per code `echo "0 $&vin0 $&vout0" >> function.dat` | `python3 -m measure.function --file function.dat` |
 | thd | `tran 100n 1.2m 0 100n` then `wrdata thd.dat v(outp)-v(outn)` | `python3 -m measure.thd --file thd.dat --freq 10k --periods 10` |
-| tail | `tran 0.1n 8u 0 0.5n` then `wrdata settle.dat v(outp)-v(outn)` | `python3 -m measure.tail --file settle.dat --t-step 1.5u --until 5u --from 800n --to 1500n` |
 | worst | `dc vsw 0.3 0.9 0.01` then `wrdata ron.dat rtap rforce` | `python3 -m measure.worst --file ron.dat --figure ron_tap_kohm=rtap` |
 
 The pole-zero input port must be driven by one source across it that carries `ac 1`
