@@ -43,8 +43,8 @@ margin (loop and settle benches, schematic, full run). The triode device is now 
 NMOS whose gate sits one NMOS Vgs above a replica of node 1 (a PMOS diode at the
 stage-2 density), which fits the supply at every corner. Its weak-inversion
 conductance follows the replica current as 1/gm2 follows the stage-2 current.
-Crossover now spans 3.1 to 7.0 MHz and the margin 55.5 to 67.2 degrees over the five
-corners (loop bench, fc_dm_mhz and pm_dm_deg, schematic), with Cc1 cut to 0.3 pF to
+Crossover then spanned 3.1 to 7.0 MHz and the margin 55.5 to 67.2 degrees over the
+five corners (loop bench, fc_dm_mhz and pm_dm_deg, schematic), with Cc1 cut to 0.3 pF to
 keep ff_cold above 55 degrees.
 
 5. d_cosim and a second transient
@@ -103,13 +103,20 @@ than the 24 dB settling with the pads plus eight pad time constants (item 13).
 11. Noise of the stage-1 loads
 ==============================
 
-The input-referred noise at 24 dB is 45.8 uVrms at tt against the 40 uVrms limit
-(noise bench, schematic). A per-device breakdown of the same run puts about 28 uVrms
-in the stage-1 PMOS loads, which sit in weak inversion with nearly the input pair's
-gm, and about 18 uVrms in the input pair. The stages after node 1 add the rest near
-1 MHz, where the first stage's gain has fallen to about one. No fix is taken into
-this cut. The loads need a lower gm/Id, which lowers node 1 and the cascode headroom
-at ss_cold, so the fix is a retune of stage 1 and is on the pending list.
+The input-referred noise at 24 dB was 45.5 uVrms at tt and 61.1 uVrms at ss_hot
+against the 40 uVrms limit (noise bench, schematic). A per-device breakdown put
+28.8 uVrms at tt in the stage-1 PMOS loads (12u/1u, mostly flicker noise) and
+18.9 uVrms in the input pair, while stages 2 and 3 added noise that rises with
+frequency as omega Cc2 / gm1. The loads are now 24u/2u, four times the gate area at
+the same gm, the pair is 32u/1u at a 20 uA tail (gm1 near 240 uS), and a 3.2 kohm
+rppd in each stage-3 source lowers the driver's gm, so the same crossover takes a
+larger Rc against a smaller Cc2 (16.6 pF). The OTA's share fell to 23.5 uVrms at tt
+and the total to 29.3 uVrms at tt and 38.7 uVrms at ss_hot (``signoff sim
+signoff/pga.toml noise``, schematic). The supply current rose to 95.9 uA at tt
+(current bench, schematic). Note that in ngspice 45 the per-source entry
+``inoise_total_..._idid`` of a PSP device holds the device's whole output noise, so
+the breakdown uses the per-device ``inoise_total_<device>`` entries, which add up to
+inoise_total.
 
 12. Loop with the ADC switch open
 =================================
@@ -117,15 +124,18 @@ at ss_cold, so the fix is a retune of stage 1 and is on the pending list.
 With the ADC's sampling switch open, only parasitic capacitance loads the outputs.
 The loop gain above the Rc zero then stays flat at about 15 dB up to the tap-node
 and stage-2 poles instead of falling as 1/(s C_L), so crossover moves to 20 to
-42 MHz and the margin falls to -4.3 degrees at ff_cold and 1.9 degrees at ff_hot
-(loop bench, noload_pm_dm_deg, schematic). A sweep of Cc1 from 0.06 to 7.5 pF and of
+42 MHz and the margin fell to -4.3 degrees at ff_cold and 1.9 degrees at ff_hot
+(loop bench, noload_pm_dm_deg, schematic, before the retune of item 11). A sweep of Cc1 from 0.06 to 7.5 pF and of
 the rppd part of Rc (loop bench by hand at tt, ss_hot and ff_cold) raised the ff_cold
 figure to 30 degrees at most, while the loaded crossover fell to 2.3 MHz at ss_hot
-and the loaded margin to 53 degrees at ff_cold. The compensation of the plan sets
-crossover with C_L, so no size within it is stable with only parasitic load. The
-case stays open on the pending list, and the reconnect bench shows that the 2 pF
-returns to 0.1% in 401 to 694 ns after the switch closes (settle bench,
-reconnect_settle_ns, schematic).
+and the loaded margin to 53 degrees at ff_cold. The retuned OTA of item 11, with its
+degenerated stage 3, gives 27 to 51 degrees at 25 to 41 MHz (``signoff sim
+signoff/pga.toml loop``, schematic), still short of 45 degrees at four corners.
+The compensation of the plan sets crossover with C_L, so no size within it has
+been found stable with only parasitic load at every corner. The case stays open on
+the pending list, and the reconnect bench shows that the 2 pF returns to within
+1 mV in 368 to 618 ns after the switch closes (``signoff sim signoff/pga.toml
+settle``, reconnect_settle_ns, schematic).
 
 13. Test-mode run time
 ======================
@@ -144,15 +154,16 @@ run time, the 60 s target per run is missed, and the case is on the pending list
 14. Slow settling tail
 ======================
 
-The 0 dB step leaves a tail of one sign from about 800 ns on, with a time constant
-of 0.41 to 0.95 us and 0.031 to 0.092% of the step at 700 ns, against the 0.05%
-budget of the slow closed-loop pole (settle bench, tail_tau_ns and tail_700_pct,
-``signoff sim signoff/pga.toml settle``, schematic). The first settle record ended
-1.5 us after the step, where the output still moved by 100 to 300 uV, so the final
-value was off by about the budget itself and no fit held. The ADC switch now opens
-3.5 us after the step. The tail is slower than the Rc zero predicts, which points to
-a doublet in stage 1 or 2 (the local common-mode loops or the Rc replica), and the
-case is on the pending list.
+The first settle record ended 1.5 us after the step, where the output still moved
+by 100 to 300 uV, so its final value was off by about the 0.05% budget of the slow
+closed-loop pole. The ADC switch now opens 3.5 us after the step. A one-exponential
+fit of the tail from 800 ns then gave a time constant of 0.41 to 0.95 us and 0.031
+to 0.092% of the step at 700 ns (settle bench, schematic, before the retune of item
+11). After the retune the tail holds a slow term of the opposite sign, which peaks
+near 1.3 us, so no single exponential fits it. The bench now prints the largest
+error from 700 ns on (residue_pct, row slow_residue), which bounds every slow term
+at once. It is 0.025 to 0.037% (``signoff sim signoff/pga.toml settle``,
+schematic).
 
 15. Common-mode loop gain at full scale
 =======================================
@@ -181,4 +192,33 @@ at every code, so each output swung from 0.16 to 0.96 V, well past the 0.35 to
 drives 0.5 V peak of differential output, the full scale, and the worst error is
 0.011 dB over the five corners (``signoff sim signoff/pga.toml function``,
 schematic).
+
+17. Wide single fingers
+=======================
+
+A 32u/2u stage-2 PMOS in one finger carried 2.6 uA where 10.9 uA was expected, and
+the lv NMOS current density also changed with finger width (scratch operating-point
+runs of the kit's PSP models at tt). Every wide device is now split into fingers of
+8 um or less.
+
+18. Rc replica current over process
+===================================
+
+Most of the crossover spread came from Rc - 1/gm2 and not from gm1. The replica's
+1 um wide sink moved its current by 27% between ss and ff, so Rc moved with it and
+crossover fell to 3.15 MHz at ss_hot (loop bench, schematic, full run). The sink is
+now a whole unit of the reference diode, the replica copies the 24u/2u stage-1 load,
+and Rc sits near twice 1/gm2. Crossover spans 3.6 to 6.8 MHz (``signoff sim
+signoff/pga.toml loop``, schematic).
+
+19. Stage-3 degeneration
+========================
+
+A first retune with 5.3 kohm in each stage-3 source met every loop, noise and settle
+row, but the 24 dB gain read 0.157 dB low at ss_hot (function bench, schematic),
+because the stage-3 gain collapsed near the output's limit. That bench still drove
+the outputs past full scale (item 16), but the degeneration also costs headroom
+within it. The resistors are 3.2 kohm, with Mz, Cc2 and the output loads retuned,
+and the worst function error at full scale is 0.013 dB (``signoff sim
+signoff/pga.toml function``, schematic).
 

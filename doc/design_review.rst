@@ -33,9 +33,11 @@ built is on the pending list.
      - Rc is an rppd resistor in series with a triode MOS biased from a replica of
        the stage-2 device, so the 1/gm2 part tracks. Stage 2 runs at 10 uA a side,
        and the crossover spread is held to 1.5:1 or less over the corners.
-     - loop bench: pm_dm_deg and fc_dm_mhz at all five corners. settle bench:
-       settle_ns at ff_hot. The Rc zero in the pole list is not yet built, listed
-       as pending.
+     - loop bench: pm_dm_deg and fc_dm_mhz at all five corners (58 to 81 degrees,
+       3.6 to 6.8 MHz, rows pm_differential and crossover). settle bench:
+       settle_ns at every corner. The replica copies the stage-1 load, and the
+       spread is 1.9:1, above the plan's 1.5:1. The Rc zero in a pole list is not
+       yet built, listed as pending.
    * - R2
      - serious
      - Settling was budgeted as 6.9 time constants of one pole. The closed loop
@@ -48,11 +50,10 @@ built is on the pending list.
        cancellation is relied on, Cc2 is 10 to 20 pF, and the large-signal phase
        is budgeted from the first-stage current.
      - settle bench: settle_ns, slew_ns and linear_ns at every corner, and the
-       slow pole's share at 700 ns from a one-exponential fit of the settling
-       tail (tail_700_pct, row slow_residue, 0.05% or less). The fit gives 0.031
-       to 0.092% with tau of 0.41 to 0.95 us (schematic), so the row is open and
-       on the pending list. The closed-loop pole list is not yet built, listed as
-       pending.
+       largest error from 700 ns after the step on (residue_pct, row
+       slow_residue, 0.05% or less), which bounds the slow poles' share. It is
+       0.025 to 0.037% (schematic). The closed-loop pole list is not yet built,
+       listed as pending.
    * - R3
      - serious
      - A transmission gate with both terminals at 0.6 V on a 1.08 V supply at
@@ -86,7 +87,10 @@ built is on the pending list.
        range at ss_cold.
      - The DDA gates are driven through rhigh dividers toward vcm (about 55 mV at
        full scale), with a common-mode error of 10 mV or less at full scale.
-     - cmsweep bench: cm_err_mv and cm_loop_fs_db.
+     - cmsweep bench: cm_err_mv (row cm_error) and the full-scale common-mode
+       loop gain and margin (rows cm_gain_fullscale and pm_cm_fullscale), at
+       every corner. A filtered low-frequency copy in the DDA gives 3 to 8 mV and
+       10 to 13 dB (schematic).
    * - R6
      - major
      - The 0 dB tap impedance also drives the ladder's own capacitance and five tap
@@ -169,8 +173,8 @@ built is on the pending list.
      - loop bench: noload_pm_dm_deg and noload_pm_cm_deg, the differential and
        common-mode margins with the ADC switch open. settle bench:
        reconnect_settle_ns, with the 2 pF reconnected holding the opposite
-       full-scale sample. The first cut gives noload_pm_dm_deg of -4.3 degrees at
-       ff_cold, 1.9 at ff_hot and 24.8 at tt, with crossover at 28 to 42 MHz (loop
-       bench, schematic), so the item is open and on the pending list. The
-       common-mode margin with no load is 55 to 88 degrees, and
-       reconnect_settle_ns is 401 to 694 ns.
+       full-scale sample. noload_pm_dm_deg is 27 degrees at ff_cold, 35 at
+       ff_hot and 42 at tt, with crossover at 25 to 41 MHz (loop bench,
+       schematic), so the item is open and on the pending list. The common-mode
+       margin with no load is 58 to 86 degrees, and reconnect_settle_ns is 368 to
+       618 ns.

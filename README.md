@@ -26,14 +26,64 @@ gain step through two pads, sequenced by a small SystemVerilog controller.
 
 ## 1. Results
 
-The table below gives the first-cut figure of every row at the typical corner
-(tt, 1.2 V, 27 C). Every figure comes from the schematic (no layout is drawn yet)
-in the run `signoff run signoff/pga.toml`, whose report is
-`build/signoff/pga/report.json`; mismatch rows give the 3-sigma value over their
-fixed-seed samples. Rows still open at some corner are listed in
-`signoff/pending` with their figure and reason.
+The table below gives the first-cut figure of every row of `signoff/pga.toml`,
+the specification's and the project's own. Every figure comes from the schematic
+(no layout is drawn yet) in the run `signoff run signoff/pga.toml`, whose report is
+`build/signoff/pga/report.json`. The typical column is the tt corner (1.2 V, 27 C)
+without mismatch, and the worst column is the figure the run judged over the five
+corners, which for the test-mode rows is 3 sigma over their fixed-seed mismatch
+samples. Rows marked pending are listed in `signoff/pending` with their figure and
+reason.
 
-RESULTS_TABLE
+| Row | Limit | Typical | Worst of the run | Status |
+|---|---|---|---|---|
+| function_tt | 0.1 dB or less | 0.0041 | 0.0041 at tt | met |
+| function | 0.1 dB or less | 0.0041 | 0.0131 at ss_cold | met |
+| settling | 1000 ns or less | 515.9 | 651.6 at ss_hot | met |
+| pm_differential | 55 deg or more | 64.09 | 58.09 at ff_cold | met |
+| pm_common_mode | 45 deg or more | 94.7 | 89.79 at ff_cold | met |
+| dc_gain | 80 dB or more | 91.03 | 84.45 at ff_hot | met |
+| gain_0db | -0.1 to 0.1 dB | 0.00236 | 0.0799 at ss_cold, 3 sigma | met |
+| gain_6db | -0.1 to 0.1 dB | -0.0219 | 0.121 at ss_cold, 3 sigma | pending |
+| gain_12db | -0.1 to 0.1 dB | -0.0913 | -0.255 at ff_hot, 3 sigma | pending |
+| gain_18db | -0.1 to 0.1 dB | 0.179 | 1.014 at ss_hot, 3 sigma | pending |
+| gain_24db | -0.1 to 0.1 dB | 1.219 | 1.748 at ss_hot, 3 sigma | pending |
+| offset | -6 to 6 mV | 0 | 3.82 at tt, 3 sigma | met |
+| noise | 40 uVrms or less | 29.27 | 38.74 at ss_hot | met |
+| supply_current | 100 uA or less | 95.85 | 95.85 at tt | met |
+| startup | 20 us or less | 3.678 | 4.74 at ss_cold | met |
+| model_settling | 15 % or less | not built | not built | pending |
+| sequencer_bench | 0 or less | not built | not built | pending |
+| sequencer_reset | 0 or less | not built | not built | pending |
+| flow_routing | 0 or less | not built | not built | pending |
+| flow_setup_slow | 0 ns or more | not built | not built | pending |
+| flow_hold_slow | 0 ns or more | not built | not built | pending |
+| flow_setup_fast | 0 ns or more | not built | not built | pending |
+| flow_hold_fast | 0 ns or more | not built | not built | pending |
+| settle_slew | 250 ns or less | 192 | 224.1 at ss_hot | met |
+| settle_linear | 550 ns or less | 323.9 | 427.5 at ss_hot | met |
+| slow_residue | 0.05 % or less | 0.0295 | 0.0371 at ss_hot | met |
+| settle_reconnect | 1000 ns or less | 458.1 | 617.6 at ss_hot | met |
+| crossover | 3.5 to 7 MHz | 4.733 | 3.604 at ss_hot | met |
+| pm_6db | 45 deg or more | 64.4 | 60.87 at ff_cold | met |
+| pm_12db | 45 deg or more | 64.36 | 63.13 at ff_cold | met |
+| pm_18db | 45 deg or more | 63.75 | 62.96 at ff_cold | met |
+| pm_24db | 45 deg or more | 65.09 | 62.49 at ss_cold | met |
+| pm_force_24db | 45 deg or more | 47.52 | 45.67 at ff_hot | met |
+| pm_noload_dm | 45 deg or more | 42.38 | 27.02 at ff_cold | pending |
+| pm_noload_cm | 45 deg or more | 71.33 | 57.71 at ss_cold | met |
+| cm_error | 10 mV or less | 3.154 | 8.423 at ff_cold | met |
+| cm_gain_fullscale | 6 dB or more | 12.35 | 9.622 at ss_hot | met |
+| pm_cm_fullscale | 45 deg or more | 101.6 | 97.37 at ff_hot | met |
+| ring_idle | 2 mV or less | 0 | 0.000933 at ss_hot | met |
+| ring_done | 2 mV or less | 65.46 | 107.8 at ss_hot | pending |
+| switch_tap | 10 kohm or less | 1.044 | 4.444 at ss_cold | met |
+| switch_tap_hot | 2.5 kohm or less | 1.044 | 2.208 at ss_hot | met |
+| switch_force | 5 kohm or less | 0.79 | 2.413 at ss_cold | met |
+| switch_sense | 5 kohm or less | 1.064 | 3.368 at ss_cold | met |
+| switch_pad | 5 kohm or less | 1.064 | 3.368 at ss_cold | met |
+| ladder_ratio | 0.005 dB or less | 0.000595 | 0.00286 at ff_hot | met |
+| rppd_noise | 0.9 to 1.1  | 1 | 1 at tt | met |
 
 ## 2. Commands
 
@@ -47,7 +97,9 @@ Both commands do all of their set-up on a fresh machine of this kind.
 `.ci/run` installs the Python packages it uses (pytest, numpy) and then runs
 `make check`, which builds the controller for ngspice, runs `python3 -m pytest -q
 tests` and `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`. A whole run took CI_TIME on 8 cores.
+`signoff/pending`. A whole run took CI_TIME on 8 cores, most of it in the 83
+testmode runs (12 mismatch samples at each corner and 30 at tt for the offset),
+each of which took 54 to 72 s with eight runs sharing the cores.
 
 ## 3. Sign-off
 
