@@ -123,19 +123,22 @@ inoise_total.
 
 With the ADC's sampling switch open, only parasitic capacitance loads the outputs.
 The loop gain above the Rc zero then stays flat at about 15 dB up to the tap-node
-and stage-2 poles instead of falling as 1/(s C_L), so crossover moves to 20 to
-42 MHz and the margin fell to -4.3 degrees at ff_cold and 1.9 degrees at ff_hot
-(loop bench, noload_pm_dm_deg, schematic, before the retune of item 11). A sweep of Cc1 from 0.06 to 7.5 pF and of
-the rppd part of Rc (loop bench by hand at tt, ss_hot and ff_cold) raised the ff_cold
-figure to 30 degrees at most, while the loaded crossover fell to 2.3 MHz at ss_hot
-and the loaded margin to 53 degrees at ff_cold. The retuned OTA of item 11, with its
-degenerated stage 3, gives 27 to 51 degrees at 25 to 41 MHz (``signoff sim
-signoff/pga.toml loop``, schematic), still short of 45 degrees at four corners.
-The compensation of the plan sets crossover with C_L, so no size within it has
-been found stable with only parasitic load at every corner. The case stays open on
-the pending list, and the reconnect bench shows that the 2 pF returns to within
-1 mV in 368 to 618 ns after the switch closes (``signoff sim signoff/pga.toml
-settle``, reconnect_settle_ns, schematic).
+and stage-2 poles instead of falling as 1/(s C_L), so crossover moves to 20 to 42
+MHz and the margin fell to -4.3 degrees at ff_cold and 1.9 degrees at ff_hot (loop
+bench, noload_pm_dm_deg, schematic, before the retune of item 11). A sweep of Cc1
+from 0.06 to 7.5 pF and of the rppd part of Rc (loop bench by hand at tt, ss_hot and
+ff_cold) raised the ff_cold figure to 30 degrees at most, while the loaded crossover
+fell to 2.3 MHz at ss_hot and the loaded margin to 53 degrees at ff_cold. The
+retuned OTA of item 11, with its degenerated stage 3, gives 27 to 51 degrees at 25
+to 41 MHz (``signoff sim signoff/pga.toml loop``, schematic), still short of 45
+degrees at four corners. A second sweep on the retuned OTA, Cc1 from 0.5 to 1.7 pF
+and the rppd part of Rc 10 or 14 um long (loop bench by hand at tt, ss_hot, ff_cold
+and ff_hot), reached 32 degrees at ff_cold at best, and a larger Cc1 pulled the
+loaded crossover at ss_hot under 3.5 MHz. The compensation of the plan sets
+crossover with C_L, so no size within it has been found stable with only parasitic
+load at every corner. The case stays open on the pending list, and the reconnect
+bench shows that the 2 pF returns to within 1 mV in 368 to 618 ns after the switch
+closes (``signoff sim signoff/pga.toml settle``, reconnect_settle_ns, schematic).
 
 13. Test-mode run time
 ======================
