@@ -148,7 +148,8 @@ because each edge of the 10 MHz clock is an event that cuts the analog time step
 (about 20 time points a clock against 1 with the clock stopped, standalone ngspice
 runs at tt). Slower edges, a sine clock, a larger maximum step and trapezoidal
 integration changed this by 10% or less. With hold = 16 the run covers 40.5 us and
-took 54 to 72 s in the last full sign-off run with eight runs sharing eight cores.
+took 53 to 117 s in the last two full sign-off runs with eight runs sharing eight
+cores, the ff_cold samples being the slowest.
 A standalone run at tt with hold = 32 (20 kohm pad resistor, before the retune of
 item 11) read every gain to 0.008 dB except 24 dB, which still read 0.25 dB low
 because the 24 dB loop with the pads had not settled, and it simulates 78 us. A hold that settles the 24 dB reading therefore at least doubles the

@@ -129,8 +129,8 @@ built is on the pending list.
        Gains and offset come from one deck, the ladder keeps to 40 rppd devices or
        fewer a side, and faults are aimed at short benches. A run takes 60 s or
        less.
-     - The README gives the CI wall time. A testmode run at hold = 16 took 54 to
-       72 s in the last full sign-off run, so the 60 s target is open and on the
+     - The README gives the CI wall time. A testmode run at hold = 16 took 53 to
+       117 s in the last full sign-off runs, so the 60 s target is open and on the
        pending list.
    * - R10
      - major

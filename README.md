@@ -97,9 +97,10 @@ Both commands do all of their set-up on a fresh machine of this kind.
 `.ci/run` installs the Python packages it uses (pytest, numpy) and then runs
 `make check`, which builds the controller for ngspice, runs `python3 -m pytest -q
 tests` and `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`. A whole run took 11 min 40 s on 8 cores, most of it in the 83
-testmode runs (12 mismatch samples at each corner and 30 at tt for the offset),
-each of which took 54 to 72 s with eight runs sharing the cores.
+`signoff/pending`. A whole run took 11 min 40 s and 13 min 57 s in two runs on 8 cores,
+most of it in the 83 testmode runs (12 mismatch samples at each corner and 30 at
+tt for the offset), each of which took 53 to 117 s with eight runs sharing the
+cores.
 
 ## 3. Sign-off
 
