@@ -90,27 +90,20 @@ def _is_number(text):
     return True
 
 
-def read_table(path, columns, increasing=True):
-    """Read a table written by wrdata with wr_singlescale and wr_vecnames.
-
-    A complex vector takes two columns (real, imaginary), so the count is
-    checked on the data rows and not on the header, whose names may hold
-    spaces.
-    """
+def _split_lines(path):
+    """Non-blank lines of a file as (line number, fields)."""
     full = resolve(path)
     lines = [(number, line.split())
              for number, line in enumerate(read_text(path).splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]
     if not lines:
         raise MeasureError(f"{full}: empty file")
-    if all(_is_number(field) for field in lines[0][1]):
-        raise MeasureError(f"{full}: no header line of vector names "
-                           "(set wr_vecnames)")
-    if len(lines) < 3:
-        raise MeasureError(f"{full}: fewer than two data rows")
+    return full, lines
 
+
+def _numeric_rows(full, lines, columns):
     rows = []
-    for number, fields in lines[1:]:
+    for number, fields in lines:
         if len(fields) != columns:
             raise MeasureError(f"{full}: line {number} has {len(fields)} "
                                f"columns, expected {columns}")
@@ -121,13 +114,40 @@ def read_table(path, columns, increasing=True):
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{full}: line {number} holds NaN or infinity")
         rows.append(values)
-    table = np.array(rows)
+    return np.array(rows)
+
+
+def read_table(path, columns, increasing=True):
+    """Read a table written by wrdata with wr_singlescale and wr_vecnames.
+
+    A complex vector takes two columns (real, imaginary), so the count is
+    checked on the data rows and not on the header, whose names may hold
+    spaces.
+    """
+    full, lines = _split_lines(path)
+    if all(_is_number(field) for field in lines[0][1]):
+        raise MeasureError(f"{full}: no header line of vector names "
+                           "(set wr_vecnames)")
+    if len(lines) < 3:
+        raise MeasureError(f"{full}: fewer than two data rows")
+    table = _numeric_rows(full, lines[1:], columns)
 
     if increasing and np.any(np.diff(table[:, 0]) < 0):
         row = int(np.flatnonzero(np.diff(table[:, 0]) < 0)[0]) + 2
         raise MeasureError(f"{full}: scale column decreases at data row "
                            f"{row} (more than one sweep?)")
     return table
+
+
+def read_named(path):
+    """Read a header of unique column names and one or more numeric rows."""
+    full, lines = _split_lines(path)
+    names = lines[0][1]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{full}: repeated column names in the header")
+    if len(lines) < 2:
+        raise MeasureError(f"{full}: no data rows")
+    return names, _numeric_rows(full, lines[1:], len(names))
 
 
 # ----------------------------------------------------------------------

@@ -78,21 +78,21 @@ def main(argv=None):
     args = parser().parse_args(argv)
     table = data.read_table(args.file, 3)
     loop = table[:, 1] + 1j * table[:, 2]
+    if args.gain_only and args.beta is None:
+        raise data.MeasureError("--gain-only needs --beta")
+    if args.beta is not None and not 0 < args.beta <= 1:
+        raise data.MeasureError(f"beta {args.beta:g} must lie in (0, 1]")
+
+    # a low-frequency sweep for the gain alone need not reach crossover
     if args.gain_only:
-        # a low-frequency sweep need not reach crossover
-        figures = []
         if loop[0].real <= 0:
             raise data.MeasureError("loop gain at the first frequency is not "
                                     "positive")
+        figures = []
     else:
         figures = named(measure(table[:, 0], loop), args.loop)
     if args.beta is not None:
-        if not 0 < args.beta <= 1:
-            raise data.MeasureError(f"beta {args.beta:g} must lie in (0, 1]")
-        gain = ("gain_db", 20 * np.log10(abs(loop[0]) / args.beta))
-        figures = figures + [gain]
-    elif args.gain_only:
-        raise data.MeasureError("--gain-only needs --beta")
+        figures.append(("gain_db", 20 * np.log10(abs(loop[0]) / args.beta)))
     data.report(figures, args.prefix)
 
 

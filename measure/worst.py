@@ -2,7 +2,6 @@
 # worst.py  Largest magnitude over named columns
 # ----------------------------------------------------------------------
 import argparse
-import math
 import re
 import sys
 
@@ -32,37 +31,6 @@ def parser():
     return result
 
 
-def read_named(path):
-    """Header of column names, then one or more numeric rows."""
-    full = data.resolve(path)
-    lines = [(number, line.split())
-             for number, line in enumerate(data.read_text(path).splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise data.MeasureError(f"{full}: empty file")
-    names = lines[0][1]
-    if len(set(names)) != len(names):
-        raise data.MeasureError(f"{full}: repeated column names in the header")
-    if len(lines) < 2:
-        raise data.MeasureError(f"{full}: no data rows")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise data.MeasureError(f"{full}: line {number} has {len(fields)} "
-                                    f"columns, the header {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise data.MeasureError(f"{full}: line {number} is not "
-                                    "numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise data.MeasureError(f"{full}: line {number} holds NaN or "
-                                    "infinity")
-        rows.append(values)
-    return names, np.array(rows)
-
-
 def measure(names, table, figures, scale=1.0):
     result = []
     for name, columns in figures:
@@ -76,7 +44,7 @@ def measure(names, table, figures, scale=1.0):
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    names, table = read_named(args.file)
+    names, table = data.read_named(args.file)
     data.report(measure(names, table, args.figure, args.scale), args.prefix)
 
 

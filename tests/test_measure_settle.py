@@ -215,14 +215,17 @@ def test_until_before_record_fails(capsys, tmp_path):
 # Residue envelope
 # ----------------------------------------------------------------------
 
+def slow_term(hump, since):
+    # a slow term of the opposite sign, as a slow doublet leaves it
+    return hump * (np.exp(-since / 600e-9) - np.exp(-since / 300e-9)) / 0.25
+
+
 def humped_step(initial, step, hump, stop=5e-6):
-    # main settling plus a slow term of the opposite sign that peaks near
-    # 1.2 us after the step, as a slow doublet leaves it
     time = np.arange(0, stop, 0.5e-9)
     since = np.clip(time - T_STEP, 0, None)
     main = 1 - np.exp(-since / 50e-9)
-    slow = hump * (np.exp(-since / 600e-9) - np.exp(-since / 300e-9)) / 0.25
-    v = np.where(time >= T_STEP, initial + step * (main - slow), initial)
+    v = np.where(time >= T_STEP,
+                 initial + step * (main - slow_term(hump, since)), initial)
     return time, v
 
 
@@ -233,9 +236,8 @@ def test_residue_is_the_largest_late_error(capsys, tmp_path, initial, step):
                      "--residue-at", "700n")
     # the slow term peaks at 600n*300n/300n*ln2 = 416 ns, so from 700 ns on
     # the largest error is its value at 700 ns
-    since = 700e-9
-    expected = 3e-4 * (math.exp(-since / 600e-9) - math.exp(-since / 300e-9)) / 0.25
-    assert result["residue_pct"] == pytest.approx(100 * expected, rel=0.01)
+    assert result["residue_pct"] == pytest.approx(
+        100 * slow_term(3e-4, 700e-9), rel=0.01)
 
 
 @pytest.mark.parametrize("hump", [2e-4, 4e-4])
@@ -243,9 +245,8 @@ def test_residue_scales_with_the_slow_term(capsys, tmp_path, hump):
     path = write(tmp_path / "h.dat", *humped_step(-0.5, 1.0, hump))
     result = figures(capsys, "--file", path, "--t-step", T_STEP,
                      "--residue-at", "700n")
-    since = 700e-9
-    expected = hump * (math.exp(-since / 600e-9) - math.exp(-since / 300e-9)) / 0.25
-    assert result["residue_pct"] == pytest.approx(100 * expected, rel=0.01)
+    assert result["residue_pct"] == pytest.approx(
+        100 * slow_term(hump, 700e-9), rel=0.01)
 
 
 def test_residue_takes_a_later_peak(capsys, tmp_path):

@@ -84,29 +84,16 @@ def test_missing_file_fails(capsys, tmp_path):
                                      "--figure", "a=b")
 
 
-def test_empty_file_fails(capsys, tmp_path):
-    path = write(tmp_path / "e.dat", "")
-    assert "empty file" in failure(capsys, "--file", path, "--figure", "a=b")
-
-
-def test_header_alone_fails(capsys, tmp_path):
-    path = write(tmp_path / "h.dat", "v-sweep cm\n")
-    assert "no data rows" in failure(capsys, "--file", path, "--figure", "a=cm")
-
-
-def test_garbled_line_fails(capsys, tmp_path):
-    path = write(tmp_path / "g.dat", "v-sweep cm\n0.3 1e-3\n0.4 abc\n")
-    assert "not numeric" in failure(capsys, "--file", path, "--figure", "a=cm")
-
-
-def test_short_line_fails(capsys, tmp_path):
-    path = write(tmp_path / "s.dat", "v-sweep cm\n0.3 1e-3\n0.4\n")
-    assert "columns" in failure(capsys, "--file", path, "--figure", "a=cm")
-
-
-def test_nan_fails(capsys, tmp_path):
-    path = write(tmp_path / "n.dat", "v-sweep cm\n0.3 nan\n")
-    assert "NaN" in failure(capsys, "--file", path, "--figure", "a=cm")
+@pytest.mark.parametrize("text, message", [
+    ("", "empty file"),
+    ("v-sweep cm\n", "no data rows"),
+    ("v-sweep cm\n0.3 1e-3\n0.4 abc\n", "not numeric"),
+    ("v-sweep cm\n0.3 1e-3\n0.4\n", "columns"),
+    ("v-sweep cm\n0.3 nan\n", "NaN"),
+])
+def test_bad_file_fails(capsys, tmp_path, text, message):
+    path = write(tmp_path / "bad.dat", text)
+    assert message in failure(capsys, "--file", path, "--figure", "a=cm")
 
 
 def test_unknown_column_fails(capsys, tmp_path):
