@@ -172,19 +172,25 @@ schematic).
 15. Common-mode loop gain at full scale
 =======================================
 
-The first common-mode loop had only 6 to 9 dB of loop gain at idle and 2.2 to
-4.7 dB at full-scale output, so the output common mode moved by 10 to 29 mV over
-the swing (cmsweep bench, schematic, full run). Two thirds of the loss at full scale
-was in the DDA, whose pairs lose gm when steered, and the output stage draws about
-0.6 uA more at full scale, which needs vcmfb 5 mV lower. The divider side of each
-pair is now copied into vcmfb through a 2.1 Mohm and 0.26 pF filter (300 kHz), which
-nearly triples the DC gain and leaves the crossover region unchanged, and matched
-tail units return the copied current. The divider-side devices are 12% wider, so
-the vcm side gains current as the output swings either way. The error is now 1.4 to
-6.3 mV and the full-scale gain 9.8 to 13.2 dB, with a common-mode margin of 88 to
-101 degrees (``signoff sim signoff/pga.toml cmsweep`` and ``loop``, schematic). An
+The first common-mode loop had only 6 to 9 dB of loop gain at idle and 2.2 to 4.7 dB
+at full-scale output, so the output common mode moved by 10 to 29 mV over the swing
+(cmsweep bench, schematic, full run). Two thirds of the loss at full scale was in
+the DDA, whose pairs lose gm when steered, and the output stage draws about 0.6 uA
+more at full scale, which needs vcmfb 5 mV lower. The divider side of each pair is
+now copied into vcmfb through a 2.1 Mohm and 0.26 pF filter (300 kHz), which nearly
+triples the DC gain and leaves the crossover region unchanged, and matched tail
+units return the copied current. The divider-side devices are 12% wider, so the vcm
+side gains current as the output swings either way. The error is now 1.4 to 6.3 mV
+and the full-scale gain 9.8 to 13.2 dB, with a common-mode margin of 88 to 101
+degrees (``signoff sim signoff/pga.toml cmsweep`` and ``loop``, schematic). An
 unfiltered copy lowered the no-load margin to 3 to 17 degrees, and a 1 pF filter
-slowed start-up to 13.5 us at ss_cold.
+slowed start-up to 13.5 us at ss_cold. Four other tries failed in scratch runs
+before this one. A vcm-side diode shrunk to 0.66 um in place of the sink moved the
+balance to a 23 mV idle error at tt. Capacitors across the 780 kohm divider
+resistors pushed the no-load crossover above 30 MHz. Cross-coupled copies of 0.5 and
+0.75 um PMOS spread the idle balance by up to 10 mV over the corners through narrow-
+width effects, so every copy is a 1.5 um unit. A half-size sink of 0.75 um ran 10%
+below half a tail at ss_cold, so the sink is two whole tail units.
 
 16. Function bench over full scale
 ==================================
@@ -215,7 +221,15 @@ now a whole unit of the reference diode, the replica copies the 24u/2u stage-1 l
 and Rc sits near twice 1/gm2. Crossover spans 3.6 to 6.8 MHz (``signoff sim
 signoff/pga.toml loop``, schematic).
 
-19. Stage-3 degeneration
+19. Stage-2 device length
+=========================
+
+Lengthening the stage-2 PMOS to 2 um along with the stage-1 loads raised the gate
+load on node 1, and with Rc it cost about 5 degrees of margin at ff_cold (loop
+bench, schematic). The stage-2 device is back at 16u/1u, and its current ratio to
+the 24u/2u load stays within 3% of its tt value over the corners.
+
+20. Stage-3 degeneration
 ========================
 
 A first retune with 5.3 kohm in each stage-3 source met every loop, noise and settle
