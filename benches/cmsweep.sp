@@ -24,6 +24,9 @@ xtpn  tp_n 0 tester_pad
 * ---- ADC ------------------------------------------------------------------------
 vsamp  samp  0 {vdd}
 vsampb sampb 0 0
+* keeper open while the ADC tracks
+vadc   adc_s 0 {vdd}
+radc   adc_s adc_samp 1k
 xadcp outp topp samp sampb vdd 0 adc_input
 xadcn outn topn samp sampb vdd 0 adc_input
 

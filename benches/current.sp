@@ -40,23 +40,34 @@ xtpp  tp_p 0 tester_pad
 xtpn  tp_n 0 tester_pad
 
 * ---- device under test and ADC ---------------------------------------------------
-xpga  vdd 0 inp inn outp outn vcm iref force_p force_n tp_p tp_n
+xpga  vdd 0 inp inn outp outn adc_samp vcm iref force_p force_n tp_p tp_n
 +     ctl_sel0 ctl_sel1 ctl_sel2 ctl_sel3 ctl_sel4
 +     ctl_fpos ctl_fneg ctl_fcom ctl_psense ctl_pout ctl_strobe ctl_done
 +     strobe done pga
-* ---- ADC tracking -----------------------------------------------------------------
-vsamp  samp  0 {vdd}
-vsampb sampb 0 0
+* ---- ADC -----------------------------------------------------------------------
+vsamp  samp  0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
+vsampb sampb 0 pwl(0 0 20u 0 20.001u {vdd})
+* ADC tracking with the keeper open, then converting with it closed from 20 us
+vadc   adc_s 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
+radc   adc_s adc_samp 1k
 xadcp outp topp samp sampb vdd 0 adc_input
 xadcn outn topn samp sampb vdd 0 adc_input
 
 .control
 option method=gear reltol=1e-4
 save i(vdd)
-tran 10n 20u 0 50n
+tran 10n 30u 0 50n
 * the reference current enters from its own source, so i(vdd) excludes it
-meas tran iavg avg i(vdd) from=15u to=20u
-let idd = -iavg*1e6
+meas tran itrack avg i(vdd) from=15u to=20u
+meas tran iconvert avg i(vdd) from=25u to=30u
+let idd_track_ua = -itrack*1e6
+let idd_convert_ua = -iconvert*1e6
+let idd = idd_track_ua
+if idd_convert_ua > idd_track_ua
+  let idd = idd_convert_ua
+end
+echo "idd_track_ua = $&idd_track_ua"
+echo "idd_convert_ua = $&idd_convert_ua"
 echo "idd_ua = $&idd"
 .endc
 .end

@@ -23,6 +23,9 @@ xtpn  tp_n 0 tester_pad
 * ---- ADC ------------------------------------------------------------------------
 vsamp  samp  0 {vdd}
 vsampb sampb 0 0
+* keeper open while the ADC tracks
+vadc   adc_s 0 {vdd}
+radc   adc_s adc_samp 1k
 xadcp outp topp samp sampb vdd 0 adc_input
 xadcn outn topn samp sampb vdd 0 adc_input
 
@@ -33,14 +36,20 @@ op
 let vh = v(vdd)
 set vhi = "$&vh"
 
-* scenarios: 1 code 0 with the ADC, 2 code 0 with no ADC load, 3 to 6 codes
-* 1 to 4, 7 code 4 driven through the force gates with the pads on the outputs
-foreach sc 1 2 3 4 5 6 7
+* scenarios at code 0: 1 ADC tracking, 2 ADC converting with the keeper
+* closed, 8 outputs open (ADC converting, keeper open, as at power-up before
+* adc_samp is defined); 3 to 6 codes 1 to 4 with the ADC tracking; 7 code 4
+* driven through the force gates with the pads on the outputs
+foreach sc 1 2 8 3 4 5 6 7
 
 * ---- operating condition ----------------------------------------------------
   if $sc = 2
     alter vsamp dc=0
     alter vsampb dc=$vhi
+    alter vadc dc=0
+  end
+  if $sc = 8
+    alter vadc dc=$vhi
   end
   if $sc = 3
     alter vsamp dc=$vhi
@@ -88,7 +97,7 @@ foreach sc 1 2 3 4 5 6 7
   alter izn acmag=0
 
 * ---- common-mode loop -------------------------------------------------------
-  if $sc < 3
+  if $sc = 1 or $sc = 2 or $sc = 8
     alter vzc acmag=1
     ac dec 20 10 1g
     let tv = -v(vcmfb)/v(vcmfbx)

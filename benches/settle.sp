@@ -40,19 +40,25 @@ xtpp  tp_p 0 tester_pad
 xtpn  tp_n 0 tester_pad
 
 * ---- device under test and ADC ---------------------------------------------------
-xpga  vdd 0 inp inn outp outn vcm iref force_p force_n tp_p tp_n
+xpga  vdd 0 inp inn outp outn adc_samp vcm iref force_p force_n tp_p tp_n
 +     ctl_sel0 ctl_sel1 ctl_sel2 ctl_sel3 ctl_sel4
 +     ctl_fpos ctl_fneg ctl_fcom ctl_psense ctl_pout ctl_strobe ctl_done
 +     strobe done pga
-* ---- ADC: track, convert with the opposite sample preset, track again -------------
-* the sampling switch opens at 5 us, 3.5 us after the step so that the slow
-* tail has died out; the capacitors are preset to the opposite full-scale
-* sample and reconnected at 5.8 us
-vsamp  samp  0 pwl(0 {vdd} 5u {vdd} 5.001u 0 5.8u 0 5.801u {vdd})
-vsampb sampb 0 pwl(0 0 5u 0 5.001u {vdd} 5.8u {vdd} 5.801u 0)
+* ---- ADC: track, convert with the keeper, track again ----------------------------
+* adc_samp is low until 1 us, so the keeper starts closed and holds the output
+* from before the step, as after a conversion. The step settles for 3.5 us,
+* so the slow tail has died out. At 5 us adc_samp falls and the ADC's switch
+* opens on the same edge, the latest that the keeper allows, and the keeper
+* closes with the opposite full-scale output, the worst conversion kick. The
+* ADC's capacitors are preset to the opposite full-scale sample and
+* reconnected, with the keeper opening, at 6.2 us.
+vadc   adc_s 0 pwl(0 0 0.9995u 0 1.0005u {vdd} 4.9995u {vdd} 5.0005u 0 6.1995u 0 6.2005u {vdd})
+radc   adc_s adc_samp 1k
+vsamp  samp  0 pwl(0 {vdd} 5u {vdd} 5.001u 0 6.2u 0 6.201u {vdd})
+vsampb sampb 0 pwl(0 0 5u 0 5.001u {vdd} 6.2u {vdd} 6.201u 0)
 xadcp outp topp samp sampb vdd 0 adc_input
 xadcn outn topn samp sampb vdd 0 adc_input
-vpre   pre  0 pwl(0 0 5.1u 0 5.101u {vdd} 5.7u {vdd} 5.701u 0)
+vpre   pre  0 pwl(0 0 5.1u 0 5.101u {vdd} 6.1u {vdd} 6.101u 0)
 vpresp presp 0 0.35
 vpresn presn 0 0.85
 xprep  presp pre topp 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -62,8 +68,14 @@ xpren  presn pre topn 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save v(outp) v(outn)
-tran 0.1n 8u 0 0.5n
+save v(outp) v(outn) v(vdd) v(adc_samp) v(xpga.xkeep.en)
+tran 0.1n 8.4u 0 0.5n
 wrdata settle.dat v(outp)-v(outn)
+
+* keeper delay, adc_samp falling to the keeper's NMOS gate rising, both at vdd/2
+let half = v(vdd)[0]/2
+meas tran keeper_delay_s trig v(adc_samp) val=$&half fall=1 targ v(xpga.xkeep.en) val=$&half rise=1
+let keeper_delay_ns = keeper_delay_s*1e9
+echo "keeper_delay_ns = $&keeper_delay_ns"
 .endc
 .end

@@ -41,13 +41,15 @@ xtpp  tp_p 0 tester_pad
 xtpn  tp_n 0 tester_pad
 
 * ---- device under test and ADC ---------------------------------------------------
-xpga  vdd 0 inp inn outp outn vcm iref force_p force_n tp_p tp_n
+xpga  vdd 0 inp inn outp outn adc_samp vcm iref force_p force_n tp_p tp_n
 +     ctl_sel0 ctl_sel1 ctl_sel2 ctl_sel3 ctl_sel4
 +     ctl_fpos ctl_fneg ctl_fcom ctl_psense ctl_pout ctl_strobe ctl_done
 +     strobe done pga
 * ---- ADC tracking -----------------------------------------------------------------
 vsamp  samp  0 pwl(0 0 1u 0 2u {vdd})
 vsampb sampb 0 0
+vadc   adc_s 0 pwl(0 0 1u 0 2u {vdd})
+radc   adc_s adc_samp 1k
 xadcp outp topp samp sampb vdd 0 adc_input
 xadcn outn topn samp sampb vdd 0 adc_input
 

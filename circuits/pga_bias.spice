@@ -45,4 +45,19 @@ XRq   sq3   q     vss rhigh w=0.5u l=48u b=0
 XMq3  vbnc1 vbnc1 sq3 vss sg13_lv_nmos w=1.07u l=0.5u as=0.36p ad=0.36p ps=2.82u pd=2.82u
 XMq4  vbnc1 vbp   vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* ---- wire estimates ------------------------------------------------------------
+* One capacitor to vss per routed net: 0.1 fF per um of expected Metal2 route
+* and 0.3 fF per via stack. Nets under 10 um of route are left out.
+* bias lines to the OTA and the common-mode loop
+cw_vbn      vbn       vss 17.4f
+cw_vbnc1    vbnc1     vss 10.9f
+cw_vbnc     vbnc      vss 10.9f
+cw_vrc      vrc       vss 10.9f
+* reference pin and local mirror gates
+cw_iref     iref      vss 5.6f
+cw_vbp      vbp       vss 5.5f
+cw_r1       r1        vss 2.1f
+cw_q        q         vss 2.1f
+cw_vcm      vcm       vss 8.6f
+
 .ends pga_bias

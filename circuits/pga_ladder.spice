@@ -173,4 +173,33 @@ xgn2 tn12 vin en2 enb2 vdd vss pga_ladder_tap
 xgn3 tn18 vin en3 enb3 vdd vss pga_ladder_tap
 xgn4 tn24 vin en4 enb4 vdd vss pga_ladder_tap
 
+* ---- wire estimates ------------------------------------------------------------
+* One capacitor to vss per routed net: 0.1 fF per um of expected Metal2 route
+* and 0.3 fF per via stack. Nets under 10 um of route are left out.
+* taps, 40 um to the switch array, 2 stacks
+cw_tp0      tp0       vss 4.6f
+cw_tp6      tp6       vss 4.6f
+cw_tp12     tp12      vss 4.6f
+cw_tp18     tp18      vss 4.6f
+cw_tp24     tp24      vss 4.6f
+cw_tn0      tn0       vss 4.6f
+cw_tn6      tn6       vss 4.6f
+cw_tn12     tn12      vss 4.6f
+cw_tn18     tn18      vss 4.6f
+cw_tn24     tn24      vss 4.6f
+* OTA inputs, five switches and 30 um to the pair, 6 stacks
+cw_vip      vip       vss 8.8f
+cw_vin      vin       vss 8.8f
+* tap gate lines across both ladders, 100 um, 4 stacks
+cw_en0      en0       vss 11.2f
+cw_enb0     enb0      vss 11.2f
+cw_en1      en1       vss 11.2f
+cw_enb1     enb1      vss 11.2f
+cw_en2      en2       vss 11.2f
+cw_enb2     enb2      vss 11.2f
+cw_en3      en3       vss 11.2f
+cw_enb3     enb3      vss 11.2f
+cw_en4      en4       vss 11.2f
+cw_enb4     enb4      vss 11.2f
+
 .ends pga_ladder

@@ -112,7 +112,31 @@ xgon padn outn eo eob vdd vss pga_testbus_pad
 * (42 degrees at 10 kohm, 52 at 20 kohm, loop bench at tt) against the pad
 * time constant, 0.25 us at ss_cold with the gate and rhigh 45% high, which
 * must settle within the 1.5 us from a state change to its strobe at hold = 16.
-xrp padp tp_p vss rhigh w=1u l=10u b=0
-xrn padn tp_n vss rhigh w=1u l=10u b=0
+xrp padp tp_p vss rppd w=2u l=240u b=0
+xrn padn tp_n vss rppd w=2u l=240u b=0
+
+* ---- wire estimates ------------------------------------------------------------
+* One capacitor to vss per routed net: 0.1 fF per um of expected Metal2 route
+* and 0.3 fF per via stack. Nets under 10 um of route are left out.
+* signal inputs, pin to ladder end and force gates, 80 um, 4 stacks
+cw_inp      inp       vss 9.2f
+cw_inn      inn       vss 9.2f
+* pad nodes, four gates and the isolation resistor, 60 um, 4 stacks
+cw_padp     padp      vss 7.2f
+cw_padn     padn      vss 7.2f
+* force gate lines, 30 um, 2 stacks
+cw_efa      efa       vss 3.6f
+cw_efb      efb       vss 3.6f
+cw_efc      efc       vss 3.6f
+cw_efd      efd       vss 3.6f
+cw_efab     efab      vss 3.6f
+cw_efbb     efbb      vss 3.6f
+cw_efcb     efcb      vss 3.6f
+cw_efdb     efdb      vss 3.6f
+* sense and pad gate lines to both pads, 60 um, 3 stacks
+cw_es       es        vss 6.9f
+cw_esb      esb       vss 6.9f
+cw_eo       eo        vss 6.9f
+cw_eob      eob       vss 6.9f
 
 .ends pga_testbus

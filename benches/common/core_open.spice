@@ -11,6 +11,7 @@ xcmfb  outp outn vcm vcmfb vbn vdd 0 pga_cmfb
 xlad   inp inn outp outn vip vin sel0 sel1 sel2 sel3 sel4 vdd 0 pga_ladder
 xbus   inp inn outp outn force_p force_n tp_p tp_n fpos fneg fcom psense pout
 +      vdd 0 pga_testbus
+xkeep  outp outn adc_samp vdd 0 pga_keeper
 
 * ---- probes ----------------------------------------------------------------
 vzp  vipx   vip   dc 0 ac 0
@@ -31,6 +32,26 @@ xbfneg  fneg   ctl_fneg   vdd 0 sg13g2_buf_2
 xbfcom  fcom   ctl_fcom   vdd 0 sg13g2_buf_2
 xbpsen  psense ctl_psense vdd 0 sg13g2_buf_2
 xbpout  pout   ctl_pout   vdd 0 sg13g2_buf_2
+
+* ---- wire estimates ------------------------------------------------------------
+* Routes between blocks as in circuits/pga.spice, by the rule of the blocks' own sections: 0.1 fF per
+* um of expected Metal2 route and 0.3 fF per via stack.
+* outputs, OTA to ladder ends, dividers, pad gates, keeper and pins, 250 um
+cw_outp     outp      0 26.8f
+cw_outn     outn      0 26.8f
+* common-mode control, OTA loads to the loop, 60 um, 3 stacks
+cw_vcmfb    vcmfb     0 6.9f
+* buffered control lines to the drivers, 50 um, 2 stacks
+cw_sel0     sel0      0 5.6f
+cw_sel1     sel1      0 5.6f
+cw_sel2     sel2      0 5.6f
+cw_sel3     sel3      0 5.6f
+cw_sel4     sel4      0 5.6f
+cw_fpos     fpos      0 5.6f
+cw_fneg     fneg      0 5.6f
+cw_fcom     fcom      0 5.6f
+cw_psense   psense    0 5.6f
+cw_pout     pout      0 5.6f
 
 * ---- control levels --------------------------------------------------------
 * one source a line so that a bench can alter each; normal mode, code 0
