@@ -14,7 +14,21 @@ def parser():
                         help="window start (s)")
     result.add_argument("--to", dest="stop", type=data.number, required=True,
                         help="window end (s)")
+    result.add_argument("--edge-vdd", type=data.number,
+                        help="the file holds a third column, a logic signal on "
+                        "this supply, and the window counts from its first "
+                        "rise through half the supply (V)")
     return result
+
+
+def first_rise(time, gate, threshold):
+    high = gate > threshold
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    if rises.size == 0:
+        raise data.MeasureError(f"the gate never rises through {threshold:g} V")
+    k = rises[0]
+    fraction = (threshold - gate[k]) / (gate[k + 1] - gate[k])
+    return time[k] + fraction * (time[k + 1] - time[k])
 
 
 def measure(time, v, start, stop):
@@ -28,8 +42,16 @@ def measure(time, v, start, stop):
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    table = data.read_table(args.file, 2)
-    figures = measure(table[:, 0], table[:, 1], args.start, args.stop)
+    if args.edge_vdd is None:
+        table = data.read_table(args.file, 2)
+        start, stop = args.start, args.stop
+    else:
+        if args.edge_vdd <= 0:
+            raise data.MeasureError(f"supply {args.edge_vdd:g} V must be positive")
+        table = data.read_table(args.file, 3)
+        edge = first_rise(table[:, 0], table[:, 2], args.edge_vdd / 2)
+        start, stop = edge + args.start, edge + args.stop
+    figures = measure(table[:, 0], table[:, 1], start, stop)
     data.report(figures, args.prefix)
 
 

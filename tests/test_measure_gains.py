@@ -145,3 +145,65 @@ def test_garbled_file_fails(capsys, tmp_path):
 def test_two_columns_fail(capsys):
     assert "columns" in failure(capsys, "--file", CASES / "measure_tran_step.dat",
                                 "--vdd", VDD)
+
+
+# ----------------------------------------------------------------------
+# Deviation over the end of each OUT state
+# ----------------------------------------------------------------------
+
+def ringing(values, state, amplitude, tau=0.2e-6):
+    """Waveform with flat levels and a decaying step into one state."""
+    time = np.arange(0, (len(values) + 1) * HOLD, 2e-9)
+    v = np.zeros_like(time)
+    strobe = np.zeros_like(time)
+    for k, value in enumerate(values):
+        start = (k + 0.5) * HOLD
+        inside = (time >= start) & (time < start + HOLD)
+        v[inside] = value
+        if k == state:
+            v[inside] += amplitude * np.exp(-(time[inside] - start) / tau)
+        centre = start + 0.9 * HOLD
+        strobe += np.interp(time, centre + np.array([-52, -48, 48, 52]) * 1e-9,
+                            [0, VDD, VDD, 0], left=0, right=0)
+    return time, v, strobe
+
+
+@pytest.mark.parametrize("first, second", [(3, 5), (5, 3)])
+def test_deviation_picks_the_worst_out_state(capsys, tmp_path, first, second):
+    # p_out0 is state 3 and n_out0 state 5; the larger decay wins in either order
+    time, v, strobe = ringing(levels(), first, 0.010)
+    _, extra, _ = ringing([0.0] * 22, second, 0.002)
+    path = write(tmp_path / "t.dat", time, v + extra, strobe)
+    result = figures(capsys, "--file", path, "--vdd", VDD, "--window", 0.5e-6)
+    name = {3: "dev_p_out0_mv", 5: "dev_n_out0_mv"}
+    # 0.4 us to 0.9 us after the state starts: exp(-2) - exp(-4.5) of the step
+    assert result[name[first]] == pytest.approx(10 * (math.exp(-2) - math.exp(-4.5)), rel=0.02)
+    assert result[name[second]] == pytest.approx(2 * (math.exp(-2) - math.exp(-4.5)), rel=0.02)
+    assert result["out_dev_mv"] == result[name[first]]
+    assert result["dev_offset_out_mv"] == pytest.approx(0, abs=1e-9)
+    assert "dev_p_sense0_mv" not in result
+
+
+def test_deviation_window_stops_at_the_previous_strobe(capsys, tmp_path):
+    # a 5 us window reaches back only to the previous strobe, 1 us earlier,
+    # so the 0.5 V level two states before state 3 is never seen
+    values = levels()
+    values[1] = 0.5
+    time, v, strobe = ringing(values, 3, 0.010)
+    path = write(tmp_path / "t.dat", time, v, strobe)
+    result = figures(capsys, "--file", path, "--vdd", VDD, "--window", 5e-6)
+    strobed = values[3] + 0.010 * math.exp(-4.5)
+    expected = max(abs(values[2] - strobed), abs(values[3] + 0.010 - strobed))
+    assert result["dev_p_out0_mv"] == pytest.approx(1000 * expected, rel=0.01)
+    assert result["dev_p_out0_mv"] < 20
+
+
+def test_deviation_figures_only_with_a_window(capsys, tmp_path):
+    path = write(tmp_path / "t.dat", *waveform(levels()))
+    assert "out_dev_mv" not in figures(capsys, "--file", path, "--vdd", VDD)
+
+
+def test_negative_window_fails(capsys, tmp_path):
+    path = write(tmp_path / "t.dat", *waveform(levels()))
+    assert "window" in failure(capsys, "--file", path, "--vdd", VDD,
+                               "--window=-1e-6")

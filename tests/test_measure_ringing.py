@@ -93,3 +93,43 @@ def test_garbled_file_fails(capsys, tmp_path):
     path = tmp_path / "g.dat"
     path.write_text("time v\n0 0.6\n1e-9 0.61\n2e-9 --\n")
     assert "not numeric" in failure(capsys, "--file", path, "--from", 0, "--to", 1e-9)
+
+
+# ----------------------------------------------------------------------
+# Window from a logic edge
+# ----------------------------------------------------------------------
+
+def write_gated(path, time, v, rise):
+    gate = np.interp(time, [rise - 0.5e-9, rise + 0.5e-9], [0, 1.2])
+    lines = ["time v(outp)-v(outn) v(done)"] + [
+        f"{a:.12e} {b:.12e} {c:.12e}" for a, b, c in zip(time, v, gate)]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("rise, expected", [(0.3e-6, 302.0), (0.7e-6, 2.0)])
+def test_window_follows_the_edge(capsys, tmp_path, rise, expected):
+    # the 0.3 V step ends at 0.5 us: a window from the edge on sees it only
+    # when the edge comes first
+    path = write_gated(tmp_path / "d.dat", *waveform(amplitude=0.001), rise)
+    result = figures(capsys, "--file", path, "--from", 0, "--to", 1.2e-6,
+                     "--edge-vdd", 1.2, "--prefix", "done_")
+    assert result["done_ring_mv"] == pytest.approx(expected, abs=0.1)
+
+
+def test_window_past_the_record_after_the_edge_fails(capsys, tmp_path):
+    path = write_gated(tmp_path / "d.dat", *waveform(), 1.5e-6)
+    assert "window" in failure(capsys, "--file", path, "--from", 0,
+                               "--to", 1e-6, "--edge-vdd", 1.2)
+
+
+def test_gate_that_never_rises_fails(capsys, tmp_path):
+    path = write_gated(tmp_path / "d.dat", *waveform(), 5e-6)
+    assert "never rises" in failure(capsys, "--file", path, "--from", 0,
+                                    "--to", 1e-7, "--edge-vdd", 1.2)
+
+
+def test_gated_window_needs_three_columns(capsys, tmp_path):
+    path = write(tmp_path / "r.dat", *waveform())
+    assert "columns" in failure(capsys, "--file", path, "--from", 0,
+                                "--to", 1e-7, "--edge-vdd", 1.2)
