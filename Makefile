@@ -22,6 +22,18 @@ $(RTL_VVP): $(RTL_SOURCES)
 clean:
 	rm -rf $(BUILD)/rtl
 
+# ---- layout ----------------------------------------------------------------
+# Drawn OTA core from klayout.db and the kit's PCells; the GDS stays in build/
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-image
+
+layout:
+	$(PYTHON_EXE) layout/pga_core.py
+
+layout-image: layout
+	$(PYTHON_EXE) layout/core_image.py doc/pga_core_layout.png
+
 # ---- tests and sign-off ----------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -30,7 +42,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -39,7 +51,7 @@ signoff: rtl
 check: test signoff
 
 # Whole circuit at typical: settling of the 0 dB step and the five gains
-main: rtl
+main: rtl layout
 	signoff sim signoff/pga.toml settle --corner tt
 	signoff sim signoff/pga.toml function --corner tt
 	@awk 'NR > 1 { printf "code %d  gain %8.4f dB\n", $$1, 20 * log($$3 / $$2) / log(10) }' \

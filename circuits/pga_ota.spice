@@ -4,7 +4,9 @@
 * Half a drives outn and half b drives outp: vip rising pulls outn down.
 * Wide devices are split into fingers of 8 um or less. The kit's PSP model
 * loses current on single lv PMOS fingers wider than about 16 um, and the
-* lv NMOS current density changes with finger width.
+* lv NMOS current density changes with finger width. Junction areas follow
+* the drawn core, where XM1, XM3 and XM5 are each two units that share no
+* diffusion with the other half.
 
 .subckt pga_ota vip vin outp outn vcmfb vbn vbnc1 vbnc vrc vdd vss
 
@@ -12,8 +14,8 @@
 * 32 um2 per device, above the 25 um2 that the offset needs, trims the
 * pair's flicker noise; at 10 uA and W/L = 32 the pair sits near weak
 * inversion, gm1 near 240 uS at tt
-XM1a  k1a vip tail1 vss sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XM1b  k1b vin tail1 vss sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM1a  k1a vip tail1 vss sg13_lv_nmos w=32u l=1u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
+XM1b  k1b vin tail1 vss sg13_lv_nmos w=32u l=1u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
 * cascodes: the NMOS gm/gds is only 25 to 40 here, so the pair needs them
 * for gain; vbnc1 rides on a replica of the tail node
 XM2a  n1a vbnc1 k1a vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
@@ -26,8 +28,8 @@ XMt1  tail1 vbn vss vss sg13_lv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u 
 * for common mode and as current sources for the differential signal
 * 24u/2u: four times the gate area of a 12u/1u load cuts its flicker noise,
 * the largest term at node 1, by four at the same gm
-XM3a  n1a cm1 vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-XM3b  n1b cm1 vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XM3a  n1a cm1 vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=8.16p ad=4.56p ps=50.72u pd=25.52u
+XM3b  n1b cm1 vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=8.16p ad=4.56p ps=50.72u pd=25.52u
 * 2 Mohm each, about the PMOS load's own ro
 XRcm1a n1a cm1 vss rhigh w=0.5u l=680u b=0
 XRcm1b n1b cm1 vss rhigh w=0.5u l=680u b=0
@@ -37,8 +39,8 @@ XRcm1b n1b cm1 vss rhigh w=0.5u l=680u b=0
 * current through Cc2. L = 1 um keeps the gate load on node 1 small, since
 * it sets the pole with Rc; the ratio to the 2 um load stays within 3% of
 * its tt value over the corners
-XM5a  n2a n1a vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XM5b  n2b n1b vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XM5a  n2a n1a vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+XM5b  n2b n1b vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 
 * ---- stage 2: loads with local common mode ---------------------------------
 * 1.8 uA/um keeps the stage-3 driver near weak inversion, so it saturates
