@@ -36,13 +36,13 @@ The columns and figures of each command are listed below.
 |---|---|---|---|
 | settle | time, v | `--t-step`, `--tol` 0.001, `--final-window` 50e-9, `--until`, `--residue-at`, `--band` | settle_ns, slew_ns, linear_ns, residue_pct |
 | loopgain | freq, re, im of L | | pm_deg, fc_mhz, gm_db |
-| residue | ngspice pole and zero lines | `--dc-gain`, `--at` 700e-9 | slow_pole_khz, residue_pct, zero_mhz |
-| gains | time, v(tp_p) - v(tp_n), strobe | `--vdd` | gain0_err_db to gain24_err_db, offset_mv |
+| gains | time, v(tp_p) - v(tp_n), strobe | `--vdd`, `--window` | gain0_err_db to gain24_err_db, offset_mv, with `--window` dev_STATE_mv and out_dev_mv |
 | startup | time, outp, outn, vcm | `--t0`, `--band` 0.010 | start_us |
-| ringing | time, v | `--from`, `--to` | ring_mv |
+| ringing | time, v (and a logic gate with `--edge-vdd`) | `--from`, `--to`, `--edge-vdd` | ring_mv |
 | function | code, vin, vout | | gain_err_db |
 | thd | time, v | `--freq`, `--periods`, `--harmonics` 9 | thd_db |
 | worst | named columns, one or more rows | `--figure` NAME=COLUMN[,COLUMN...], `--scale` 1 | one figure per `--figure` |
+| poles | none, runs its own deck | `--netlist`, `--header`, `--dir`, `--cell` pga_ota, `--at` 700e-9, `--node-freq` 1e6, `--fit-tol` 1e-5, `--simulator` ngspice | rc_zero_mhz and its parts, slow_pole_mhz, slow_residue_pct, fit_err_pct, input_node_ff, tap_pole_mhz (see 3.8) |
 
 ### 3.1 settle
 
@@ -66,44 +66,121 @@ crossing with the smallest phase margin is reported. The gain margin is the smal
 of -20 log10 |L| over the crossings of -180 degrees by the unwrapped phase. When the
 phase never reaches -180 degrees in the sweep, gm_db is printed as 999.
 
-### 3.3 residue
-
-The input is the output of `print all` after `pz ... vol pz`, redirected to a file so
-that its `pole(n) = re, im` lines do not reach the run log. ngspice gives the roots
-in rad/s. With H(s) = K prod(1 - s/z) / prod(1 - s/p), the step-response term of the
-slow pole p is -K prod(1 - p/z) / prod(1 - p/p_k) exp(p t). The slow pole is the
-real pole nearest the origin, and residue_pct is its term at `--at` as a percentage
-of the final value K. It fails for a pole on or right of the imaginary axis, a
-repeated slow pole, or no real left-half-plane zero. Note that an aborted pole-zero
-analysis still lets `print all` list the constants plot, and that file is refused.
-
-### 3.4 gains
+### 3.3 gains
 
 The strobe is high above `--vdd`/2, and v is read at the centre of each high
 interval. Exactly 22 strobes are expected, in this order: OFFSET_OUT, OFFSET_SENSE,
 then P_SENSE, P_OUT, N_SENSE and N_OUT for each code from 0 to 4. Each gain is
 (P_OUT - N_OUT) / (P_SENSE - N_SENSE), and its error is taken against 10^(dB/20), so
 the 24 dB nominal is 15.849. The offset is V(OFFSET_OUT) / G(24 dB) - V(OFFSET_SENSE).
+With `--window`, each OUT reading also gets dev_STATE_mv, the largest |v - v(strobe)|
+from `--window` before its strobe centre up to it, and out_dev_mv, the largest of
+these. The window is cut at the previous strobe centre, so a state shorter than the
+window is judged from its own start.
 
-### 3.5 function
+### 3.4 function
 
 The bench writes its own table with `echo`, one header line and one row per code.
 Every code from 0 to 4 must appear exactly once, in any order. The figure is the
 largest |20 log10((vout/vin)/nominal)| over the codes. Note that `echo` prints six
 significant digits, which limits the figure to about 1e-4 dB.
 
-### 3.6 thd
+### 3.5 thd
 
 The last `--periods` whole periods are resampled at 1024 points a period, and the
 harmonic amplitudes are read from their DFT bins. The transient's largest step in
 that span must be below the period / 250, since linear resampling of a coarser
 record adds distortion near -80 dB.
 
-### 3.7 worst
+### 3.6 worst
 
 The header names the columns (as `wrdata` with `wr_vecnames` writes it, or a line
 the bench echoes), and each following line is one row. Each figure is the largest
 |value| over every row of its columns, times `--scale`.
+
+### 3.7 poles
+
+This command is a command bench of its own and not a `post` step. It finds the
+OTA's compensation devices in `$SIGNOFF_NETLIST` by their connections, fills in
+`benches/poles.sp` with `$SIGNOFF_HEADER`, the cells and one operating-point probe
+per device, and runs ngspice (one thread) in `$SIGNOFF_DIR`. The deck is wired as
+`benches/common/core_open.spice`, at code 0 with the ADC tracking and adc_samp high
+through 1 kohm. A cell that the netlist does not hold is included from `circuits/`,
+or from the kit's library for a kit standard cell, so the bench runs with one cell
+or with the whole list in its `cell` key. No device name is used, because an
+extracted netlist renumbers its devices.
+
+```
+[[bench]]
+name    = "poles"
+cell    = "pga_ota"
+command = "python3 -m measure.poles --netlist $SIGNOFF_NETLIST --header $SIGNOFF_HEADER"
+```
+
+The devices are found in the `--cell` subcircuit as listed below. Nested
+subcircuits are flattened, drain and source may come in either order, and fingers,
+segments and plates are combined in parallel or in series as they are connected.
+
+| Device | Found as | Quantity |
+|---|---|---|
+| Triode Rc | NMOS with its gate on vrc, one pair of diffusion nets per half | gds |
+| Stage-2 PMOS | gate on one end of the triode device (node 1), a diffusion on vdd, the other diffusion is node 2 | gm |
+| rppd of Rc | kit resistors from the triode's other end, one branch at a time, up to the net with a kit capacitor to node 2 | r_dc of r3_cmc |
+| Cc2 | every capacitor between that net and node 2, wiring included | capacitance |
+
+With no DC across it, r_dc of the r3_cmc model equals the resistor's small-signal
+value. The zero of each half is 1/(2 pi Cc2 (Rc - 1/gm2)), Rc being the triode and
+rppd parts in series, and a right-half-plane zero prints as a negative frequency.
+Every part and the zero are printed as the mean of the two halves.
+
+The deck writes the closed-loop response (outp - outn)/(inp - inn) from 1 kHz to
+100 MHz at 40 points a decade. Vector fitting with weights 1/|H| and 20 relocation
+passes fits it with 2, 4 and up to 20 poles, and the lowest order whose worst
+relative error is within `--fit-tol` is kept. Poles are reflected into the left
+half plane while they relocate, so an unstable response ends without a fit. The
+slow term is the real pole or complex pair whose step term |r/p| exp(Re(p) t) is
+largest at `--at`, a pair being taken at its envelope of twice that value. Note
+that this term is linear, so the large-signal step of the settle bench leaves a
+larger tail.
+
+The input-node admittances are read at `--node-freq`. On the OTA side, the probe
+sources vzp and vzn lift vipx and vinx against the ladder, and the current that
+they carry is the OTA's own, so the loop does not enter the ratio. This part holds
+the input pair and the OTA cell's wiring on vip. The ladder side is a second ladder
+whose ends and tap codes follow the core's operating point through unity VCVS and
+carry no AC. Its admittance at vip holds the five tap switches, the tap node and the
+ladder cell's wiring. Wiring between the blocks is in neither part. The tap
+resistance is 1/Re(Y) of the ladder side, and the tap pole is 1/(2 pi R C) with the
+sum of both capacitances.
+
+The figures are listed below.
+
+| Figure | Meaning |
+|---|---|
+| rc_triode_kohm, rc_rppd_kohm | the two parts of Rc |
+| inv_gm2_kohm | 1/gm of the stage-2 PMOS |
+| cc2_pf | Cc2 |
+| rc_zero_mhz | zero of Rc and Cc2 |
+| slow_pole_mhz | -Re(p)/2 pi of the slow term |
+| slow_pole_imag_mhz | Im(p)/2 pi of the slow term, 0 for a real pole |
+| slow_residue_pct | slow term at `--at` in percent of the final value |
+| fit_err_pct, fit_order | worst relative error and pole count of the fit |
+| input_ota_ff, input_ladder_ff, input_node_ff | capacitance at vip, OTA side, ladder side and total |
+| tap_kohm, tap_pole_mhz | tap Thevenin resistance and its pole with the total capacitance |
+
+The command exits with status 1 and prints no figure when the netlist or header is
+missing or garbled, a device is not found, ngspice exits non-zero or logs an error
+or an aborted analysis, an output is missing or garbled, or no fit meets `--fit-tol`.
+The outputs of an earlier run are removed first. A doublet that moves the response
+by less than `--fit-tol` can be left out of the fit, and its step term is then below
+that fraction of the step.
+
+### 3.8 ringing
+
+The figure is the peak-to-peak of v between `--from` and `--to`, with both window
+edges interpolated. With `--edge-vdd`, the file holds a third column, a logic signal
+on that supply, and the window is counted from its first rise through half the
+supply. A gate that never rises fails.
 
 ## 4. Testbench lines
 
@@ -114,7 +191,6 @@ The lines below are the ones each bench needs in its `.control` block, with the
 |---|---|---|
 | settle | `tran 0.1n 2u 0 0.5n` then `wrdata settle.dat v(outp)-v(outn)` | `python3 -m measure.settle --file settle.dat --t-step 100n` |
 | loopgain | `ac dec 50 1 10g`, `let loop = ...` then `wrdata loop_dm.dat loop` | `python3 -m measure.loopgain --file loop_dm.dat --prefix dm_` |
-| residue | `pz inp inn outp outn vol pz` then `print all > pz.txt` | `python3 -m measure.residue --file pz.txt --dc-gain 1` |
 | gains | `wrdata testmode.dat v(tp_p)-v(tp_n) v(strobe)` | `python3 -m measure.gains --file testmode.dat --vdd 1.2` |
 | startup | `wrdata startup.dat v(outp) v(outn) v(vcm)` | `python3 -m measure.startup --file startup.dat --t0 10u` |
 | ringing | `wrdata ring.dat v(outp)-v(outn)` | `python3 -m measure.ringing --file ring.dat --from 5u --to 9u` |
@@ -122,13 +198,69 @@ The lines below are the ones each bench needs in its `.control` block, with the
 | thd | `tran 100n 1.2m 0 100n` then `wrdata thd.dat v(outp)-v(outn)` | `python3 -m measure.thd --file thd.dat --freq 10k --periods 10` |
 | worst | `dc vsw 0.3 0.9 0.01` then `wrdata ron.dat rtap rforce` | `python3 -m measure.worst --file ron.dat --figure ron_tap_kohm=rtap` |
 
-The pole-zero input port must be driven by one source across it that carries `ac 1`
-(a floating source between inp and inn). Without `ac 1` ngspice reports the input
-as shorted and aborts the analysis, and a deck that runs other analyses still exits
-0. With a grounded source on each input node, the analysis completes but returns a
-pole and a zero at the origin. The residue command refuses both results. The strobe must be an analog node,
+The strobe must be an analog node,
 so a digital strobe passes through a bridge or a kit buffer before it is written.
 The sample files in `tests/cases` were written by ngspice 45 from
-`measure_samples.sp` and `measure_pz.sp` in that folder. The aborted pole-zero file
-comes from `measure_pz.sp` without `ac 1`, and the shorted one from a differential
-RC network driven by a grounded source on each input.
+`measure_samples.sp` in that folder.
+
+## 5. Layout rules
+
+`layout/rules.py` checks two of the kit's layout rules on GDS files and prints its
+figures in the same `name = number` form. It runs under `$PYTHON_EXE` or any other
+Python that has the klayout module, takes one or more GDS files and `--prefix`, and
+checks every top cell of every file. The figures cover all of them.
+
+```
+$PYTHON_EXE layout/rules.py build/layout/pga_ota.gds build/layout/pga_cmfb.gds
+```
+
+It exits with status 1 and a message on stderr, and prints no figure, when a file is
+missing or cannot be read, has no top cell, or has a top cell without Activ (1/0) or
+Metal1 (8/0) shapes.
+
+### 5.1 LU.b
+
+Every point of N+ Activ in PWell must lie within 20 um of a substrate tie. The layers
+are derived as in the kit's `ihp-sg13g2.drc`. PWell is the cell's extent less NWell,
+PWell.block and the edge of DigiSub. N+ Activ is Activ outside pSD and nSD.block, in
+PWell. A tie is Activ under pSD in PWell that holds a contact. The kit's deck takes a
+ptap without a contact as a tie, and it passes an N+ polygon as soon as any part of
+it comes within reach. Here every point counts, so a long finger whose far end is out
+of reach fails. Distances are Euclidean, with a 512-sided polygon standing in for
+the circle, and are good to about 2 nm.
+
+### 5.2 Wide-metal spacing
+
+The rules and their values, taken from the kit's rule decks, are listed below. A line
+is wide where it survives shrinking and regrowing by half the width, and the run is
+the projection of one edge on the other, both as in the decks. TopMetal2 inside IND
+is not taken as wide.
+
+| Rule | Layer | Wider than (um) | Run more than (um) | Space at least (um) |
+|---|---|---|---|---|
+| m1e | Metal1 | 0.30 | 1.0 | 0.22 |
+| m1f | Metal1 | 10.0 | 10.0 | 0.60 |
+| m2e to m5e | Metal2 to Metal5 | 0.39 | 1.0 | 0.24 |
+| m2f to m5f | Metal2 to Metal5 | 10.0 | 10.0 | 0.60 |
+| tm2br | TopMetal2 | 5.0 | 50.0 | 5.00 |
+
+Two wide lines that face each other are checked too. The check runs unshielded and
+drops every space that has metal inside it, so a space that a short shape shields
+over part of its run is dropped whole. Each space is counted once per rule, and a
+space beside a line wider than 10 um can count under both its e and f rule.
+
+### 5.3 Figures
+
+The figures are listed below.
+
+| Figure | Meaning |
+|---|---|
+| lub_violations | merged N+ areas with any part more than 20 um from a tie |
+| lub_worst_um | largest distance of any N+ point to its nearest tie |
+| wide_space_violations | sum of the rule counts below |
+| wide_space_RULE_violations | spaces below the rule's value, one line per rule |
+| wide_space_RULE_um | smallest space beside a wide line, up to twice the rule's value |
+
+lub_worst_um is left out when a cell has N+ Activ but no tie, or when no cell has N+
+Activ in PWell, and a note on stderr says why. A wide_space_RULE_um line is left out
+when no space within twice the rule's value lies beside a wide line.
