@@ -39,6 +39,7 @@ VIA       = 0.19
 PAD       = 0.40
 WIRE      = 0.30
 PITCH     = 0.80   # stub and track pitch
+APART     = 1.60   # extra space each side of a compensation net
 GAP       = 2.60   # active to active between transistor units
 SHIELD    = "vss"
 
@@ -197,28 +198,74 @@ class Chain:
 
 
 class Mim:
-    """One cap_cmim unit. The bottom plate is taken down through Via4 at its
-    lower margin; the top plate leaves on TopMetal1 to a Metal5 island."""
+    """One cap_cmim unit, w across and l up. The bottom plate is taken down
+    through Via4 at its lower margin; the top plate leaves on TopMetal1 to a
+    Metal5 island."""
 
-    def __init__(self, size, top, bottom):
-        self.size, self.top, self.bottom = size, top, bottom
+    def __init__(self, width, length, top, bottom):
+        self.wide, self.length, self.top, self.bottom = width, length, top, bottom
 
     def prepare(self, layout):
-        self.cell = pcell(layout, "cmim", w=microns(self.size), l=microns(self.size))
-        self.width = self.size
-        self.low, self.high = -4.10, self.size + 0.70
-        self.left, self.right = -0.70, self.size + 0.70
+        self.cell = pcell(layout, "cmim", w=microns(self.wide), l=microns(self.length))
+        self.width = self.wide
+        self.low, self.high = -4.10, self.length + 0.70
+        self.left, self.right = -0.70, self.wide + 0.70
 
     def draw(self, canvas, x0, y0):
         canvas.place(self.cell, x0, y0)
-        feed = x0 + self.size / 2
+        feed = x0 + self.wide / 2
         canvas.box("tm1", feed - 1.00, y0 + 1.00, feed + 1.00, y0 - 3.90)
         canvas.box("m5", feed - 1.00, y0 - 4.00, feed + 1.00, y0 - 2.00)
         canvas.square("topvia1", feed, y0 - 2.70, 0.42)
         canvas.stack(feed, y0 - 3.50, 3, 5)
-        lower = x0 + min(1.00, self.size / 2 - 1.60)
+        lower = x0 + min(1.00, self.wide / 2 - 1.60)
         canvas.stack(lower, y0 - 0.30, 3, 5)
         return [(self.top, feed, y0 - 3.50), (self.bottom, lower, y0 - 0.30)]
+
+
+class MimBank:
+    """cap_cmim units side by side on one merged bottom plate, top plates
+    bridged on TopMetal1, both pins at the left end."""
+
+    def __init__(self, width, length, count, top, bottom):
+        self.wide, self.length, self.count, self.top, self.bottom = width, length, count, top, bottom
+
+    def prepare(self, layout):
+        self.cell = pcell(layout, "cmim", w=microns(self.wide), l=microns(self.length))
+        self.plates = shapes_of(layout, self.cell, "tm1")
+        self.pitch = self.wide + 1.20
+        self.width = (self.count - 1) * self.pitch + self.wide
+        self.low, self.high = -4.10, self.length + 0.70
+        self.left, self.right = -0.70, self.width + 0.70
+
+    def draw(self, canvas, x0, y0):
+        plate = self.plates[0]
+        for n in range(self.count):
+            canvas.place(self.cell, x0 + n * self.pitch, y0)
+        for n in range(self.count - 1):
+            canvas.box("tm1", x0 + n * self.pitch + plate.right - 0.50, y0 + plate.bottom,
+                       x0 + (n + 1) * self.pitch + plate.left + 0.50, y0 + plate.top)
+        feed = x0 + 4.00
+        canvas.box("tm1", feed - 1.00, y0 + 1.00, feed + 1.00, y0 - 3.90)
+        canvas.box("m5", feed - 1.00, y0 - 4.00, feed + 1.00, y0 - 2.00)
+        canvas.square("topvia1", feed, y0 - 2.70, 0.42)
+        canvas.stack(feed, y0 - 3.50, 3, 5)
+        lower = x0 + 1.00
+        canvas.stack(lower, y0 - 0.30, 3, 5)
+        return [(self.top, feed, y0 - 3.50), (self.bottom, lower, y0 - 0.30)]
+
+
+class Space:
+    """Empty room in a row, to keep neighbouring plates apart."""
+
+    def __init__(self, width):
+        self.width = width
+
+    def prepare(self, layout):
+        self.low, self.high, self.left, self.right = 0.0, 0.0, 0.0, self.width
+
+    def draw(self, canvas, x0, y0):
+        return []
 
 
 # ============================================================================
@@ -226,11 +273,22 @@ class Mim:
 # ============================================================================
 
 class Row:
-    def __init__(self, kind, items, tie=None):
-        self.kind, self.items, self.tie = kind, items, tie
+    def __init__(self, kind, items, tie=None, under=False):
+        self.kind, self.items, self.tie, self.under = kind, items, tie, under
 
 
-def build(layout, name, rows, ports, halves):
+def spaced(order, apart, origin):
+    """Positions at PITCH, with room beside each net listed in apart."""
+    places, position, previous = {}, origin, None
+    for net in order:
+        if previous is not None:
+            position += PITCH + (APART if net in apart or previous in apart else 0.0)
+        places[net] = position
+        previous = net
+    return places
+
+
+def build(layout, name, rows, ports, halves, apart=()):
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     for row in rows:
@@ -247,19 +305,19 @@ def build(layout, name, rows, ports, halves):
         for net in nets:
             count[net] += 1
     # spines in the same order as the tracks, so the halves stay apart
-    spined = arrange({net for net in count if count[net] > 1}, halves)
-    spine_x = {net: 1.00 + n * PITCH for n, net in enumerate(spined)}
-    start = 1.00 + len(spined) * PITCH + 3.00
+    spined = arrange({net for net in count if count[net] > 1}, halves, apart)
+    spine_x = spaced(spined, apart, 1.00)
+    start = max(spine_x.values(), default=0.2) + 3.80
 
     tracks = defaultdict(list)  # net: [(y, x list)]
     cursor = 0.0
     for row, nets in zip(rows, row_nets):
-        # Channel below the row: half a, the quiet nets, then half b. Ground
-        # is always among the quiet nets where both halves meet, so the two
-        # halves never run side by side.
-        order = arrange(nets, halves)
-        channel = 1.00 + len(order) * PITCH
-        track_y = {net: cursor + 0.50 + n * PITCH for n, net in enumerate(order)}
+        # Channel below the row: half a, the quiet nets, then half b, and the
+        # compensation nets at the top. Ground always runs where the two
+        # halves' compensation nets meet.
+        order = arrange(nets, halves, apart)
+        track_y = spaced(order, apart, cursor + 0.50)
+        channel = max(track_y.values()) - cursor + 0.50 + PITCH
 
         # row placement
         low = min(item.low for item in row.items)
@@ -267,6 +325,13 @@ def build(layout, name, rows, ports, halves):
         y0 = cursor + channel + 0.60 - low
         x = start + 2.20
         pins = []
+
+        # A row of devices taller than LU.b allows from one strip gets a
+        # second ptap strip below it, between the channel and the devices.
+        if row.under:
+            strip_y = cursor + channel + 0.60
+            y0 += 0.78 + 0.60
+
         for item in row.items:
             x -= item.left
             pins += item.draw(canvas, x, y0)
@@ -290,9 +355,16 @@ def build(layout, name, rows, ports, halves):
                 canvas.box("nwell", start - 0.40, y0 + low, x_end + 0.40, tie_y + 1.40)
             canvas.stack(*tie_pin, 1, 3)
             pins.append((row.tie, *tie_pin))
+        if row.under:
+            tap = pcell(layout, "ptap1", w=microns(snap(x_end - start)), l="0.78u")
+            canvas.place(tap, start, strip_y)
+            canvas.stack(start + 0.60, strip_y + 0.39, 1, 3)
+            pins.append((row.tie, start + 0.60, strip_y + 0.39))
 
         # stubs down to the tracks
-        columns = sorted(x for _, x, _ in pins)
+        # both strips of a row share one column
+        columns = sorted({(x, net) for net, x, _ in pins})
+        columns = [x for x, _ in columns]
         crowded = [(a, b) for a, b in zip(columns, columns[1:]) if b - a < PITCH - 1e-6]
         if crowded:
             raise RuntimeError(f"{name}: pins too close in a row at {crowded[:3]}")
@@ -329,14 +401,25 @@ def build(layout, name, rows, ports, halves):
     return cell
 
 
-def arrange(nets, halves):
-    """Half a in its listed order, the quiet nets, then half b mirrored."""
+def arrange(nets, halves, apart=()):
+    """Half a in its listed order, the quiet nets, then half b mirrored. Nets
+    in apart go last, nearest the devices, with ground between the halves."""
     side_a = [net for net in halves[0] if net in nets]
     side_b = [net for net in reversed(halves[1]) if net in nets]
-    return side_a + sorted(nets - set(halves[0]) - set(halves[1])) + side_b
+    quiet = sorted(nets - set(halves[0]) - set(halves[1]))
+    loud_a = [net for net in reversed(side_a) if net in apart]
+    loud_b = [net for net in reversed(side_b) if net in apart]
+    if not (loud_a or loud_b) or SHIELD not in nets:
+        return side_a + quiet + side_b
+    quiet.remove(SHIELD)
+    calm_a = [net for net in side_a if net not in apart]
+    calm_b = [net for net in side_b if net not in apart]
+    return calm_a + quiet + calm_b + loud_a + [SHIELD] + loud_b
 
 
 def item_nets(item):
+    if isinstance(item, Space):
+        return set()
     if isinstance(item, Mos):
         return set(item.nets.values())
     if isinstance(item, Chain):
@@ -373,7 +456,7 @@ def ota_rows():
         nmos(7, 1, 1, "s6a", "cm2", "n2a"), nmos(7, 1, 1, "s7a", "n2a", "c3a"),
         nmos(7, 1, 1, "s7b", "n2b", "c3b"), nmos(7, 1, 1, "s6b", "cm2", "n2b"),
         nmos(20, 0.5, 1, "c3a", "vbnc", "outn"), nmos(20, 0.5, 1, "c3b", "vbnc", "outp"),
-    ], tie="vss")
+    ], tie="vss", under=True)
 
     rppd_row = Row("r", [
         Chain("rppd", 1, 12, 1, "s6a", "vss"), Chain("rppd", 1, 12, 1, "s7a", "vss"),
@@ -395,15 +478,15 @@ def ota_rows():
         pmos(7.1, 1, 1, "vdd", "vcmfb", "outn"), pmos(7.1, 1, 1, "vdd", "vcmfb", "outp"),
     ], tie="vdd")
 
-    # Cc1 and Cc2 as 2 x 4 cross-coupled arrays of units. Cc1 sits next to
-    # the spines, because node 1 and c3 feel wire load far more than the
-    # Cc2 nets do.
-    cc2, cc1 = 52.5, 9
-    lower_caps = Row("c", [Mim(cc1, "n1a", "c3a"), Mim(cc1, "n1b", "c3b"), Mim(cc1, "n1b", "c3b"), Mim(cc1, "n1a", "c3a"),
-                           Mim(cc2, "za2", "n2a"), Mim(cc2, "zb2", "n2b"), Mim(cc2, "zb2", "n2b"), Mim(cc2, "za2", "n2a")])
-    upper_caps = Row("c", [Mim(cc1, "n1b", "c3b"), Mim(cc1, "n1a", "c3a"), Mim(cc1, "n1a", "c3a"), Mim(cc1, "n1b", "c3b"),
-                           Mim(cc2, "zb2", "n2b"), Mim(cc2, "za2", "n2a"), Mim(cc2, "za2", "n2a"), Mim(cc2, "zb2", "n2b")])
-    return [input_row, stage_row, rppd_row, rhigh_row, pmos_row, lower_caps, upper_caps]
+    # Cc1 and Cc2 in one row, each half apart from the other. Cc1 sits next
+    # to the spines, because node 1 and c3 feel wire load far more than the
+    # Cc2 nets do. Cc2 is two units a side (MIM.g allows 5625 um2 a unit) on
+    # one bottom plate, and that plate is za2: its 100 fF to substrate costs
+    # the same phase margin there as on n2 but less crossover at ss_hot.
+    caps = Row("c", [Mim(18, 18, "n1a", "c3a"), Space(6), Mim(18, 18, "n1b", "c3b"),
+                     Space(6), MimBank(52.5, 105, 2, "n2a", "za2"),
+                     Space(6), MimBank(52.5, 105, 2, "n2b", "zb2")])
+    return [input_row, stage_row, rppd_row, rhigh_row, pmos_row, caps]
 
 
 # ============================================================================
@@ -432,7 +515,7 @@ def cmfb_rows():
         pmos(1.5, 1, 1, "vdd", "xf", "vcmfb"), pmos(1.5, 1, 1, "vdd", "xf", "vcmfb"),
     ], tie="vdd")
 
-    cap_row = Row("c", [Mim(13, "xf", "vdd")])
+    cap_row = Row("c", [Mim(13, 13, "xf", "vdd")])
     return [pair_row, divider_row, pmos_row, cap_row]
 
 
@@ -440,22 +523,23 @@ def cmfb_rows():
 # Main
 # ============================================================================
 
-# ports, then each half's nets in track order
+# ports, each half's nets in track order, then the nets kept apart
 CELLS = {
     "pga_ota":  (ota_rows,  ["vip", "vin", "outp", "outn", "vcmfb", "vbn", "vbnc1", "vbnc", "vrc", "vdd", "vss"],
-                 (["n1a", "c3a", "k1a", "vip", "s6a", "s7a", "za1", "za2", "n2a", "outn"],
-                  ["n1b", "c3b", "k1b", "vin", "s6b", "s7b", "zb1", "zb2", "n2b", "outp"])),
+                 (["n1a", "c3a", "k1a", "vip", "s6a", "s7a", "za1", "n2a", "za2", "outn"],
+                  ["n1b", "c3b", "k1b", "vin", "s6b", "s7b", "zb1", "n2b", "zb2", "outp"]),
+                 {"n1a", "n1b", "c3a", "c3b", "za2", "zb2", "n2a", "n2b", "vip", "vin"}),
     "pga_cmfb": (cmfb_rows, ["outp", "outn", "vcm", "vcmfb", "vbn", "vdd", "vss"],
-                 (["outp", "dp", "ta"], ["outn", "dn", "tb"])),
+                 (["outp", "dp", "ta"], ["outn", "dn", "tb"]), set()),
 }
 
 
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
-    for name, (rows, ports, halves) in CELLS.items():
+    for name, (rows, ports, halves, apart) in CELLS.items():
         layout = db.Layout()
         layout.dbu = 0.001
-        top = build(layout, name, rows(), ports, halves)
+        top = build(layout, name, rows(), ports, halves, apart)
 
         # PCells go out as plain cells, so the GDS reads without the kit
         options = db.SaveLayoutOptions()
