@@ -44,113 +44,116 @@ xn3 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 
 * No series-parallel arrangement of 40 or fewer identical units puts all five
 * taps within 0.005 dB, so each segment is a string of equal devices whose
-* length is tuned in simulation, contact resistance included. Every device lies
-* between 3.1 and 3.6 kohm, so the contact share, and with it the drift of the
-* ratios over corners and temperature, is nearly the same in every segment.
+* length is tuned, contact resistance included, for the least ratio error over
+* the five corners. Every device lies between 3.1 and 3.6 kohm, so the contact
+* share, and with it the drift of the ratios over corners and temperature, is
+* nearly the same in every segment. The rppd is 1.5 um wide: against 2 um it
+* takes 44% less area for the same resistance, and the ladder's own capacitance
+* on the 0 dB tap sets the tap-node pole together with the input pair.
 *   segment   devices   ohm each   ends at
-*   a         2         3561       tap 24 dB
-*   b         2         3148       tap 18 dB
-*   c         3         3558       tap 12 dB
-*   d         5         3195       tap 6 dB
-*   e         6         3323       tap 0 dB
-*   f         18        3333       output
+*   a         2         3568       tap 24 dB
+*   b         2         3154       tap 18 dB
+*   c         3         3565       tap 12 dB
+*   d         5         3200       tap 6 dB
+*   e         6         3329       tap 0 dB
+*   f         18        3340       output
 
 * ladder P, inp to outn
 * segment a, 2 devices to tap 24 dB
-xrpa1   inp   pa1   vss rppd w=2u l=27.285u b=0
-xrpa2   pa1   tp24  vss rppd w=2u l=27.285u b=0
+xrpa1   inp   pa1   vss rppd w=1.5u l=20.476u b=0
+xrpa2   pa1   tp24  vss rppd w=1.5u l=20.476u b=0
 
 * segment b, 2 devices to tap 18 dB
-xrpb1   tp24  pb1   vss rppd w=2u l=24.09u b=0
-xrpb2   pb1   tp18  vss rppd w=2u l=24.09u b=0
+xrpb1   tp24  pb1   vss rppd w=1.5u l=18.069u b=0
+xrpb2   pb1   tp18  vss rppd w=1.5u l=18.069u b=0
 
 * segment c, 3 devices to tap 12 dB
-xrpc1   tp18  pc1   vss rppd w=2u l=27.26u b=0
-xrpc2   pc1   pc2   vss rppd w=2u l=27.26u b=0
-xrpc3   pc2   tp12  vss rppd w=2u l=27.26u b=0
+xrpc1   tp18  pc1   vss rppd w=1.5u l=20.458u b=0
+xrpc2   pc1   pc2   vss rppd w=1.5u l=20.458u b=0
+xrpc3   pc2   tp12  vss rppd w=1.5u l=20.458u b=0
 
 * segment d, 5 devices to tap 6 dB
-xrpd1   tp12  pd1   vss rppd w=2u l=24.45u b=0
-xrpd2   pd1   pd2   vss rppd w=2u l=24.45u b=0
-xrpd3   pd2   pd3   vss rppd w=2u l=24.45u b=0
-xrpd4   pd3   pd4   vss rppd w=2u l=24.45u b=0
-xrpd5   pd4   tp6   vss rppd w=2u l=24.45u b=0
+xrpd1   tp12  pd1   vss rppd w=1.5u l=18.338u b=0
+xrpd2   pd1   pd2   vss rppd w=1.5u l=18.338u b=0
+xrpd3   pd2   pd3   vss rppd w=1.5u l=18.338u b=0
+xrpd4   pd3   pd4   vss rppd w=1.5u l=18.338u b=0
+xrpd5   pd4   tp6   vss rppd w=1.5u l=18.338u b=0
 
 * segment e, 6 devices to tap 0 dB
-xrpe1   tp6   pe1   vss rppd w=2u l=25.44u b=0
-xrpe2   pe1   pe2   vss rppd w=2u l=25.44u b=0
-xrpe3   pe2   pe3   vss rppd w=2u l=25.44u b=0
-xrpe4   pe3   pe4   vss rppd w=2u l=25.44u b=0
-xrpe5   pe4   pe5   vss rppd w=2u l=25.44u b=0
-xrpe6   pe5   tp0   vss rppd w=2u l=25.44u b=0
+xrpe1   tp6   pe1   vss rppd w=1.5u l=19.086u b=0
+xrpe2   pe1   pe2   vss rppd w=1.5u l=19.086u b=0
+xrpe3   pe2   pe3   vss rppd w=1.5u l=19.086u b=0
+xrpe4   pe3   pe4   vss rppd w=1.5u l=19.086u b=0
+xrpe5   pe4   pe5   vss rppd w=1.5u l=19.086u b=0
+xrpe6   pe5   tp0   vss rppd w=1.5u l=19.086u b=0
 
 * segment f, 18 devices to output end
-xrpf1   tp0   pf1   vss rppd w=2u l=25.525u b=0
-xrpf2   pf1   pf2   vss rppd w=2u l=25.525u b=0
-xrpf3   pf2   pf3   vss rppd w=2u l=25.525u b=0
-xrpf4   pf3   pf4   vss rppd w=2u l=25.525u b=0
-xrpf5   pf4   pf5   vss rppd w=2u l=25.525u b=0
-xrpf6   pf5   pf6   vss rppd w=2u l=25.525u b=0
-xrpf7   pf6   pf7   vss rppd w=2u l=25.525u b=0
-xrpf8   pf7   pf8   vss rppd w=2u l=25.525u b=0
-xrpf9   pf8   pf9   vss rppd w=2u l=25.525u b=0
-xrpf10  pf9   pf10  vss rppd w=2u l=25.525u b=0
-xrpf11  pf10  pf11  vss rppd w=2u l=25.525u b=0
-xrpf12  pf11  pf12  vss rppd w=2u l=25.525u b=0
-xrpf13  pf12  pf13  vss rppd w=2u l=25.525u b=0
-xrpf14  pf13  pf14  vss rppd w=2u l=25.525u b=0
-xrpf15  pf14  pf15  vss rppd w=2u l=25.525u b=0
-xrpf16  pf15  pf16  vss rppd w=2u l=25.525u b=0
-xrpf17  pf16  pf17  vss rppd w=2u l=25.525u b=0
-xrpf18  pf17  outn  vss rppd w=2u l=25.525u b=0
+xrpf1   tp0   pf1   vss rppd w=1.5u l=19.15u b=0
+xrpf2   pf1   pf2   vss rppd w=1.5u l=19.15u b=0
+xrpf3   pf2   pf3   vss rppd w=1.5u l=19.15u b=0
+xrpf4   pf3   pf4   vss rppd w=1.5u l=19.15u b=0
+xrpf5   pf4   pf5   vss rppd w=1.5u l=19.15u b=0
+xrpf6   pf5   pf6   vss rppd w=1.5u l=19.15u b=0
+xrpf7   pf6   pf7   vss rppd w=1.5u l=19.15u b=0
+xrpf8   pf7   pf8   vss rppd w=1.5u l=19.15u b=0
+xrpf9   pf8   pf9   vss rppd w=1.5u l=19.15u b=0
+xrpf10  pf9   pf10  vss rppd w=1.5u l=19.15u b=0
+xrpf11  pf10  pf11  vss rppd w=1.5u l=19.15u b=0
+xrpf12  pf11  pf12  vss rppd w=1.5u l=19.15u b=0
+xrpf13  pf12  pf13  vss rppd w=1.5u l=19.15u b=0
+xrpf14  pf13  pf14  vss rppd w=1.5u l=19.15u b=0
+xrpf15  pf14  pf15  vss rppd w=1.5u l=19.15u b=0
+xrpf16  pf15  pf16  vss rppd w=1.5u l=19.15u b=0
+xrpf17  pf16  pf17  vss rppd w=1.5u l=19.15u b=0
+xrpf18  pf17  outn  vss rppd w=1.5u l=19.15u b=0
 * ladder N, inn to outp
 * segment a, 2 devices to tap 24 dB
-xrna1   inn   na1   vss rppd w=2u l=27.285u b=0
-xrna2   na1   tn24  vss rppd w=2u l=27.285u b=0
+xrna1   inn   na1   vss rppd w=1.5u l=20.476u b=0
+xrna2   na1   tn24  vss rppd w=1.5u l=20.476u b=0
 
 * segment b, 2 devices to tap 18 dB
-xrnb1   tn24  nb1   vss rppd w=2u l=24.09u b=0
-xrnb2   nb1   tn18  vss rppd w=2u l=24.09u b=0
+xrnb1   tn24  nb1   vss rppd w=1.5u l=18.069u b=0
+xrnb2   nb1   tn18  vss rppd w=1.5u l=18.069u b=0
 
 * segment c, 3 devices to tap 12 dB
-xrnc1   tn18  nc1   vss rppd w=2u l=27.26u b=0
-xrnc2   nc1   nc2   vss rppd w=2u l=27.26u b=0
-xrnc3   nc2   tn12  vss rppd w=2u l=27.26u b=0
+xrnc1   tn18  nc1   vss rppd w=1.5u l=20.458u b=0
+xrnc2   nc1   nc2   vss rppd w=1.5u l=20.458u b=0
+xrnc3   nc2   tn12  vss rppd w=1.5u l=20.458u b=0
 
 * segment d, 5 devices to tap 6 dB
-xrnd1   tn12  nd1   vss rppd w=2u l=24.45u b=0
-xrnd2   nd1   nd2   vss rppd w=2u l=24.45u b=0
-xrnd3   nd2   nd3   vss rppd w=2u l=24.45u b=0
-xrnd4   nd3   nd4   vss rppd w=2u l=24.45u b=0
-xrnd5   nd4   tn6   vss rppd w=2u l=24.45u b=0
+xrnd1   tn12  nd1   vss rppd w=1.5u l=18.338u b=0
+xrnd2   nd1   nd2   vss rppd w=1.5u l=18.338u b=0
+xrnd3   nd2   nd3   vss rppd w=1.5u l=18.338u b=0
+xrnd4   nd3   nd4   vss rppd w=1.5u l=18.338u b=0
+xrnd5   nd4   tn6   vss rppd w=1.5u l=18.338u b=0
 
 * segment e, 6 devices to tap 0 dB
-xrne1   tn6   ne1   vss rppd w=2u l=25.44u b=0
-xrne2   ne1   ne2   vss rppd w=2u l=25.44u b=0
-xrne3   ne2   ne3   vss rppd w=2u l=25.44u b=0
-xrne4   ne3   ne4   vss rppd w=2u l=25.44u b=0
-xrne5   ne4   ne5   vss rppd w=2u l=25.44u b=0
-xrne6   ne5   tn0   vss rppd w=2u l=25.44u b=0
+xrne1   tn6   ne1   vss rppd w=1.5u l=19.086u b=0
+xrne2   ne1   ne2   vss rppd w=1.5u l=19.086u b=0
+xrne3   ne2   ne3   vss rppd w=1.5u l=19.086u b=0
+xrne4   ne3   ne4   vss rppd w=1.5u l=19.086u b=0
+xrne5   ne4   ne5   vss rppd w=1.5u l=19.086u b=0
+xrne6   ne5   tn0   vss rppd w=1.5u l=19.086u b=0
 
 * segment f, 18 devices to output end
-xrnf1   tn0   nf1   vss rppd w=2u l=25.525u b=0
-xrnf2   nf1   nf2   vss rppd w=2u l=25.525u b=0
-xrnf3   nf2   nf3   vss rppd w=2u l=25.525u b=0
-xrnf4   nf3   nf4   vss rppd w=2u l=25.525u b=0
-xrnf5   nf4   nf5   vss rppd w=2u l=25.525u b=0
-xrnf6   nf5   nf6   vss rppd w=2u l=25.525u b=0
-xrnf7   nf6   nf7   vss rppd w=2u l=25.525u b=0
-xrnf8   nf7   nf8   vss rppd w=2u l=25.525u b=0
-xrnf9   nf8   nf9   vss rppd w=2u l=25.525u b=0
-xrnf10  nf9   nf10  vss rppd w=2u l=25.525u b=0
-xrnf11  nf10  nf11  vss rppd w=2u l=25.525u b=0
-xrnf12  nf11  nf12  vss rppd w=2u l=25.525u b=0
-xrnf13  nf12  nf13  vss rppd w=2u l=25.525u b=0
-xrnf14  nf13  nf14  vss rppd w=2u l=25.525u b=0
-xrnf15  nf14  nf15  vss rppd w=2u l=25.525u b=0
-xrnf16  nf15  nf16  vss rppd w=2u l=25.525u b=0
-xrnf17  nf16  nf17  vss rppd w=2u l=25.525u b=0
-xrnf18  nf17  outp  vss rppd w=2u l=25.525u b=0
+xrnf1   tn0   nf1   vss rppd w=1.5u l=19.15u b=0
+xrnf2   nf1   nf2   vss rppd w=1.5u l=19.15u b=0
+xrnf3   nf2   nf3   vss rppd w=1.5u l=19.15u b=0
+xrnf4   nf3   nf4   vss rppd w=1.5u l=19.15u b=0
+xrnf5   nf4   nf5   vss rppd w=1.5u l=19.15u b=0
+xrnf6   nf5   nf6   vss rppd w=1.5u l=19.15u b=0
+xrnf7   nf6   nf7   vss rppd w=1.5u l=19.15u b=0
+xrnf8   nf7   nf8   vss rppd w=1.5u l=19.15u b=0
+xrnf9   nf8   nf9   vss rppd w=1.5u l=19.15u b=0
+xrnf10  nf9   nf10  vss rppd w=1.5u l=19.15u b=0
+xrnf11  nf10  nf11  vss rppd w=1.5u l=19.15u b=0
+xrnf12  nf11  nf12  vss rppd w=1.5u l=19.15u b=0
+xrnf13  nf12  nf13  vss rppd w=1.5u l=19.15u b=0
+xrnf14  nf13  nf14  vss rppd w=1.5u l=19.15u b=0
+xrnf15  nf14  nf15  vss rppd w=1.5u l=19.15u b=0
+xrnf16  nf15  nf16  vss rppd w=1.5u l=19.15u b=0
+xrnf17  nf16  nf17  vss rppd w=1.5u l=19.15u b=0
+xrnf18  nf17  outp  vss rppd w=1.5u l=19.15u b=0
 
 * tap drivers, one per code for both sides
 xd0 sel0 en0 enb0 vdd vss pga_ladder_drv
