@@ -51,14 +51,14 @@ xpga  vdd 0 inp inn outp outn adc_samp vcm iref force_p force_n tp_p tp_n
 * opens on the same edge, the latest that the keeper allows, and the keeper
 * closes with the opposite full-scale output, the worst conversion kick. The
 * ADC's capacitors are preset to the opposite full-scale sample and
-* reconnected, with the keeper opening, at 6.2 us.
-vadc   adc_s 0 pwl(0 0 0.9995u 0 1.0005u {vdd} 4.9995u {vdd} 5.0005u 0 6.1995u 0 6.2005u {vdd})
+* reconnected, with the keeper opening, at 7 us.
+vadc   adc_s 0 pwl(0 0 0.9995u 0 1.0005u {vdd} 4.9995u {vdd} 5.0005u 0 6.9995u 0 7.0005u {vdd})
 radc   adc_s adc_samp 1k
-vsamp  samp  0 pwl(0 {vdd} 5u {vdd} 5.001u 0 6.2u 0 6.201u {vdd})
-vsampb sampb 0 pwl(0 0 5u 0 5.001u {vdd} 6.2u {vdd} 6.201u 0)
+vsamp  samp  0 pwl(0 {vdd} 5u {vdd} 5.001u 0 7u 0 7.001u {vdd})
+vsampb sampb 0 pwl(0 0 5u 0 5.001u {vdd} 7u {vdd} 7.001u 0)
 xadcp outp topp samp sampb vdd 0 adc_input
 xadcn outn topn samp sampb vdd 0 adc_input
-vpre   pre  0 pwl(0 0 5.1u 0 5.101u {vdd} 6.1u {vdd} 6.101u 0)
+vpre   pre  0 pwl(0 0 5.1u 0 5.101u {vdd} 6.9u {vdd} 6.901u 0)
 vpresp presp 0 0.35
 vpresn presn 0 0.85
 xprep  presp pre topp 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -69,7 +69,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save v(outp) v(outn) v(vdd) v(adc_samp) v(xpga.xkeep.en)
-tran 0.1n 8.4u 0 0.5n
+tran 0.1n 9.4u 0 0.5n
 wrdata settle.dat v(outp)-v(outn)
 
 * keeper delay, adc_samp falling to the keeper's NMOS gate rising, both at vdd/2

@@ -130,8 +130,7 @@ module pga_ctrl (
             fpos_q   <= !enter_gap && (state_d == P_SENSE || state_d == P_OUT);
             fneg_q   <= !enter_gap && (state_d == N_SENSE || state_d == N_OUT);
             psense_q <= state_d == OFFSET_SENSE || state_d == P_SENSE || state_d == N_SENSE;
-            pout_q   <= state_d == OFFSET_OUT || state_d == P_OUT || state_d == N_OUT
-                        || state_d == DONE;
+            pout_q   <= state_d == OFFSET_OUT || state_d == P_OUT || state_d == N_OUT;
             strobe_q <= state_d != IDLE && state_d != DONE
                         && count_d == length_of(state_d, code_d, hold) - 10'd1;
             done_q   <= state_d == DONE;
