@@ -50,6 +50,11 @@ signoff: rtl layout
 
 check: test signoff
 
+# Shortest bench of each block at the corner crossings, recorded in the notes
+.PHONY: crossings
+crossings: rtl layout
+	python3 crossings/run.py
+
 # Whole circuit at typical: settling of the 0 dB step and the five gains
 main: rtl layout
 	signoff sim signoff/pga.toml settle --corner tt
