@@ -82,10 +82,11 @@ XMza  n1a vrc za1 vss sg13_lv_nmos w=5.15u l=1u as=1.75p ad=1.75p ps=10.98u pd=1
 XMzb  n1b vrc zb1 vss sg13_lv_nmos w=5.15u l=1u as=1.75p ad=1.75p ps=10.98u pd=10.98u
 XRza  za1 za2 vss rppd w=1u l=10u b=0
 XRzb  zb1 zb2 vss rppd w=1u l=10u b=0
-* 16.6 pF a side puts the Rc zero near 1.6 MHz. n2 takes the top plate, so
-* the bottom plate's capacitance to substrate is on za2
-XCc2a n2a za2 cap_cmim w=105u l=105u
-XCc2b n2b zb2 cap_cmim w=105u l=105u
+* 15.8 pF a side puts the Rc zero near 1.7 MHz at tt. 16.6 pF left the 0 dB
+* step 0.07% short at 700 ns at ss_hot with the drawn core's wiring. n2 takes
+* the top plate, so the bottom plate's capacitance to substrate is on za2
+XCc2a n2a za2 cap_cmim w=102.5u l=102.5u
+XCc2b n2b zb2 cap_cmim w=102.5u l=102.5u
 
 * ---- compensation: Cc1 into the stage-3 cascode, same half -----------------
 * 0.5 pF; each extra 0.1 pF lowers crossover by about 1%, which trims it

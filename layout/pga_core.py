@@ -484,8 +484,8 @@ def ota_rows():
     # one bottom plate, and that plate is za2: its 100 fF to substrate costs
     # the same phase margin there as on n2 but less crossover at ss_hot.
     caps = Row("c", [Mim(18, 18, "n1a", "c3a"), Space(6), Mim(18, 18, "n1b", "c3b"),
-                     Space(6), MimBank(52.5, 105, 2, "n2a", "za2"),
-                     Space(6), MimBank(52.5, 105, 2, "n2b", "zb2")])
+                     Space(6), MimBank(51.25, 102.5, 2, "n2a", "za2"),
+                     Space(6), MimBank(51.25, 102.5, 2, "n2b", "zb2")])
     return [input_row, stage_row, rppd_row, rhigh_row, pmos_row, caps]
 
 
