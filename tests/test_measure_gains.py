@@ -31,9 +31,10 @@ def levels(errors_db=ERRORS_DB, offset=3e-3, sense_offset=0.2e-3):
     return result
 
 
-def waveform(values):
+def waveform(values, ramp=0.02, step=None):
     # Each state holds for 1 us and strobes from 850 to 950 ns. The level
-    # ramps through the strobe so that only its centre gives the value.
+    # ramps through the strobe so that only its centre gives the value. A step
+    # (state, amplitude, tau) adds a decay from the start of that state.
     time = np.arange(0, (len(values) + 1) * HOLD, 2e-9)
     v = np.zeros_like(time)
     strobe = np.zeros_like(time)
@@ -41,7 +42,9 @@ def waveform(values):
         start = (k + 0.5) * HOLD
         state = (time >= start) & (time < start + HOLD)
         centre = start + 0.9 * HOLD
-        v[state] = value + 0.02 * (time[state] - centre) / 50e-9
+        v[state] = value + ramp * (time[state] - centre) / 50e-9
+        if step and k == step[0]:
+            v[state] += step[1] * np.exp(-(time[state] - start) / step[2])
         strobe += np.interp(time, centre + np.array([-52, -48, 48, 52]) * 1e-9,
                             [0, VDD, VDD, 0], left=0, right=0)
     return time, v, strobe
@@ -152,20 +155,8 @@ def test_two_columns_fail(capsys):
 # ----------------------------------------------------------------------
 
 def ringing(values, state, amplitude, tau=0.2e-6):
-    """Waveform with flat levels and a decaying step into one state."""
-    time = np.arange(0, (len(values) + 1) * HOLD, 2e-9)
-    v = np.zeros_like(time)
-    strobe = np.zeros_like(time)
-    for k, value in enumerate(values):
-        start = (k + 0.5) * HOLD
-        inside = (time >= start) & (time < start + HOLD)
-        v[inside] = value
-        if k == state:
-            v[inside] += amplitude * np.exp(-(time[inside] - start) / tau)
-        centre = start + 0.9 * HOLD
-        strobe += np.interp(time, centre + np.array([-52, -48, 48, 52]) * 1e-9,
-                            [0, VDD, VDD, 0], left=0, right=0)
-    return time, v, strobe
+    """Flat levels with a decaying step into one state."""
+    return waveform(values, ramp=0.0, step=(state, amplitude, tau))
 
 
 @pytest.mark.parametrize("first, second", [(3, 5), (5, 3)])
