@@ -107,8 +107,9 @@ def main():
                     cells.append("no value")
                     failures += 1
                     continue
-                failures += state != "met"
-                cells.append(f"{value:.4g}" + ("" if state == "met" else f" ({state})"))
+                met = state.startswith("met")
+                failures += not met
+                cells.append(f"{value:.4g}" + ("" if met else f" ({state.split()[0]})"))
             unit = f" ({spec['unit']})" if spec.get("unit") else ""
             records.append([block, spec["name"] + unit, limit(spec)] + cells)
 

@@ -240,3 +240,486 @@ within it. The resistors are 3.2 kohm, with Mz, Cc2 and the output loads retuned
 and the worst function error at full scale is 0.013 dB (``signoff sim
 signoff/pga.toml function``, schematic).
 
+
+21. Operating point with the keeper open
+========================================
+
+With the keeper's switches open, its two 2 pF capacitors reach the outputs only
+through off-state leakage. At -40 C that leakage is too small for Newton iteration,
+so ngspice fell back to its transient operating point in every AC and DC bench at
+ss_cold, and once the blocks carried their wire estimates that fallback failed too
+(loop bench, ss_cold, schematic). A run with the keeper closed converged at once. The
+sign-off configuration now sets ``rshunt=1e12``, a 1 Tohm path from every node to
+ground, which draws under 1 pA a node and lets the operating point converge at every
+corner with no fallback.
+
+22. Transient fallback in the benches with the controller
+=========================================================
+
+The function and testmode benches never reached a direct operating point, so each
+transient started from ngspice's transient fallback, with the controller's bridges
+and latches in whatever state it left (run logs at tt). Both benches now ramp the
+supply and the reference current from zero over 1 us, so the operating point is the
+unpowered one, and hold the circuit in reset or at zero input for 8 us and 6 us while
+the bias starts. Neither run log shows a fallback now.
+
+23. Pad resistor over the corners
+=================================
+
+The 24 dB loop with the tester's pads on the outputs needs 60 degrees. A 30 um rhigh
+pad resistor gave 61 degrees at ff_hot (loop bench, force24_pm_dm_deg, schematic),
+but rhigh spans 2.2 to 1 between ss_cold and ff_hot (64.7 against 29.2 kohm for that
+size, scratch operating point runs at the five corners). The pad time constant at
+ss_cold was then 0.67 us, and two standalone testmode runs at hold = 128 showed that
+the 0 and 6 dB readings needed hold = 48 to come within 0.02 dB at ss_cold. The pad
+resistor is now an rppd of 2 um by 240 um, which spans only 1.2 to 1 (11.8 to
+14.4 kohm per 100 um) and gives 61.0 to 66.1 degrees (``signoff sim
+signoff/pga.toml loop``, schematic with the wire estimates).
+
+24. Test-state hold
+===================
+
+The hold was set from two standalone testmode runs at hold = 128 without mismatch,
+at ss_hot and ss_cold, with the rppd pad resistor (schematic, ``signoff sim`` of a
+copy of the bench). Each strobe value at a shorter hold was read from the same
+records at the time that hold would strobe. The gain errors in dB against hold are
+given below. Codes 0 and 1, which have the shortest states, set the hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and hold
+     - 0 dB
+     - 6 dB
+     - 12 dB
+     - 18 dB
+     - 24 dB
+   * - ss_hot, 24
+     - 0.0325
+     - 0.0517
+     - -0.0003
+     - 0.0016
+     - -0.0050
+   * - ss_hot, 32
+     - 0.0051
+     - 0.0061
+     - -0.0005
+     - -0.0019
+     - -0.0052
+   * - ss_hot, 128
+     - 0.0014
+     - 0.0005
+     - -0.0005
+     - -0.0017
+     - -0.0052
+   * - ss_cold, 24
+     - 0.0457
+     - 0.0641
+     - 0.0095
+     - 0.0123
+     - 0.0131
+   * - ss_cold, 32
+     - 0.0126
+     - 0.0149
+     - 0.0094
+     - 0.0120
+     - 0.0131
+   * - ss_cold, 128
+     - 0.0078
+     - 0.0076
+     - 0.0093
+     - 0.0120
+     - 0.0131
+
+At hold = 32 every reading lies within 0.008 dB of its hold = 128 value, inside the
+0.02 dB that the gain budget gives to settling, so the testmode bench runs at
+hold = 32 (1537 clocks after reset).
+
+25. Ringing in the done state
+=============================
+
+In DONE the controller kept the pads on the outputs, so the 0.34 V output step from
+the last forced pair to the common pair settled through the 24 dB loop with the
+tester's 10 pF. At ss_hot that step overshot by 17% and rang at about 0.18 MHz, and
+the done window 3.3 to 4.8 us after DONE read 7.5 mV against 2 mV (hold = 128 run,
+rppd pad resistor, schematic). DONE now leaves both pad paths open, as IDLE does,
+because no reading is taken there. The same window then reads 0.003 mV at ss_hot
+(hold = 4 run, schematic).
+
+26. Kick settling record
+========================
+
+The settle bench first gave the conversion phase 1.2 us. At ss_hot and ss_cold the
+keeper's kick was still more than 1 mV from its end 0.58 us after the switch closed,
+inside the last 10% of the record that the recovery measure requires to be settled,
+so the measure refused the record (settle bench, schematic). The conversion phase now
+lasts 2 us, and the kick comes back within 1 mV in 431 to 591 ns (``signoff sim
+signoff/pga.toml settle``, schematic).
+
+27. Drawn core
+==============
+
+The OTA and the common-mode loop are drawn by ``layout/pga_core.py``. Five failures
+were met on the way, each found in ``signoff run signoff/pga_core.toml`` or in the
+extracted netlist.
+
+- The first bench of the OTA alone fed each output straight back to an input, so
+  the inputs' common mode followed the outputs and the operating point latched with
+  both outputs at 1.18 V. The bench now feeds back only the differential output and
+  holds the inputs' common mode at vcm.
+- With the routing tracks in alphabetical order, each net of half a ran beside its
+  twin of half b, and extraction showed 78 fF between c3a and c3b, 31 fF between n2a
+  and n2b and 19 fF between n1a and n1b. Every channel now holds half a's nets, then
+  the quiet nets with a vss track, then half b's nets in mirror order, which leaves
+  under 5 fF between the n1 and c3 twins and 14 fF between n2a and n2b.
+- With Cc1 at the far end of the capacitor rows, n1a carried 168 fF and c3b 166 fF of
+  wiring, and the differential margin at tt fell from 64 to 57 degrees (loop bench).
+  Cc1 now sits beside the left-edge vertical lines, and the margin at tt is 58.8
+  degrees drawn against 64.0 on the schematic.
+- Adjacent n1a and n2a tracks put 42 fF from node 1 to node 2 around Rc. The two nets
+  now sit at opposite ends of each half's tracks, and the coupling is 11 fF.
+- MIM.g limits one MIM device to 5625 um2, so each 16.6 pF Cc2 is drawn as four
+  52.5 um units, whose areas LVS adds up.
+
+28. Extracted margin at ff_cold
+===============================
+
+The first extracted run gave 51.4 degrees at ff_cold against 57.3 on the schematic
+(row pm_differential, 55 degrees or more), and crossover at ss_hot fell from 3.53 to
+3.43 MHz (row crossover, 3.5 MHz or more), both from ``signoff sim signoff/pga.toml
+loop``. Adding each extracted net's wiring capacitance to the schematic at ff_cold
+showed where the margin went: n2 (285 fF) cost 3.8 degrees, the Rc-Cc2 node za2
+(143 fF) 2.0, node 1 (91 fF) 1.1, the OTA input (13 fF) 0.6 and c3 (77 fF) 0.4. The
+OTA input node holds about 300 fF with the pair and the ladder side in equal parts
+(poles bench, schematic), so the tap-node pole near 18 MHz is the largest phase loss
+at the 6.6 MHz crossover of ff_cold. A ladder of 0.75 times the resistance gave 65.0
+degrees at ff_cold but slowed the large-signal step to 265 ns at ss_hot and raised
+the slow residue to 0.118%, over the rows settle_slew and slow_residue, because the
+output pole moved toward the Rc zero. The ladder keeps its 120 kohm and is now built
+of 1.5 um wide rppd with the lengths retuned (ladder_ratio 0.0032 dB, ladder bench,
+schematic), which cuts its area by 44%. That gave 59.5 degrees at ff_cold on the
+schematic with no change to settling at ss_hot (654 ns, residue 0.037%), and 1 um
+wide devices gave 61.2 degrees but a doubled rppd mismatch.
+
+The layout was reworked at the same time, each step measured with the loop bench at
+ff_cold and ss_hot on a fixed copy of the circuits. Wider gaps beside the node-1,
+node-2, za2 and c3 tracks, the capacitors in one row with each half's Cc2 on one
+merged bottom plate, that plate on za2, and the compensation nets on the tracks
+nearest the devices cut n2 from 285 to 73 fF, node 1 from 91 to 45 fF and the c3 to
+node-1 coupling from 35 to 6 fF, which gave 2.6 degrees and 0.06 MHz. About 100 fF
+of za2 is the MIM bottom plate and cannot be cut. Two tries failed: grouping the
+quiet nets put outp beside outn with 30 fF between them and lowered crossover by
+0.055 MHz, and wider gaps between the node-1 and node-2 groups lengthened the n2 and
+za2 routes. Both were undone. The stage row, taller than one tie strip on each side
+can cover, also left N+ 21.25 um from a tie (row lu_b), and now has a second ptap
+strip below its devices. With the 1.5 um ladder the extracted core gives 56.05
+degrees at ff_cold and 3.54 MHz at ss_hot (``signoff sim signoff/pga.toml loop``).
+
+29. Cc2 after the drawn core
+============================
+
+With the drawn core the 0 dB step at ss_hot was still 0.072% from its end at 700 ns
+(row slow_residue, 0.05% or less), because its linear part settled 23 ns later than
+on the schematic (settle bench, extracted). Turning Cc2 over again, with its bottom
+plate on n2, gave 0.065%. Since crossover rests on Rc - 1/gm2 and not on Cc2, a
+smaller Cc2 raises the Rc zero without moving crossover. At 15.1 pF (100 um square)
+the step reached 0.013% but the margin at ff_cold fell to 54.5 degrees, and at
+15.8 pF (102.5 um square) the figures are 0.038% at ss_hot and 55.3 degrees at
+ff_cold, with crossover 3.56 MHz at ss_hot (``signoff sim signoff/pga.toml settle``
+and ``loop``, extracted core).
+
+30. Corner crossings
+====================
+
+The shortest bench of each block was run once at the crossings of the
+specification's ranges that the five sign-off corners leave out, on the extracted
+core (``make crossings``, which runs ``crossings/run.py`` on
+``crossings/pga_crossings.toml``). The table below is written by that script, and
+each status is signoff's for that corner alone. A figure that misses its row is
+marked.
+
+.. crossings table start
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Row
+     - Limit
+     - x_ss_cold_hv
+     - x_ff_hot_lv
+     - x_ss_bcs_cold
+     - x_ss_bcs_hot
+     - x_ff_wcs_cold
+     - x_ff_wcs_hot
+   * - pga_ota
+     - dc_gain (dB)
+     - >= 80
+     - 97.62
+     - 79.65 (missed)
+     - 92.67
+     - 76.64 (missed)
+     - 93.88
+     - 85.89
+   * - pga_ota
+     - pm_differential (deg)
+     - >= 55
+     - 60.35
+     - 61.61
+     - 73.73
+     - 63.95
+     - 59.04
+     - 63.06
+   * - pga_ota
+     - pm_common_mode (deg)
+     - >= 45
+     - 79.55
+     - 93.05
+     - 99.32
+     - 96.22
+     - 78.67
+     - 92.41
+   * - pga_ota
+     - crossover (MHz)
+     - >= 3.5 and <= 7
+     - 5.624
+     - 3.835
+     - 4.821
+     - 3.053 (missed)
+     - 5.279
+     - 4.182
+   * - pga_ota
+     - pm_6db (deg)
+     - >= 45
+     - 62.44
+     - 62.32
+     - 67.65
+     - 62.84
+     - 59.72
+     - 64.96
+   * - pga_ota
+     - pm_12db (deg)
+     - >= 45
+     - 63.74
+     - 63.07
+     - 62.33
+     - 62.68
+     - 59.89
+     - 66.22
+   * - pga_ota
+     - pm_18db (deg)
+     - >= 45
+     - 62.66
+     - 64.35
+     - 58.86
+     - 64.36
+     - 58.69
+     - 66.35
+   * - pga_ota
+     - pm_24db (deg)
+     - >= 45
+     - 62.09
+     - 68.07
+     - 58.95
+     - 69
+     - 58.81
+     - 68.02
+   * - pga_ota
+     - pm_force_24db (deg)
+     - >= 60
+     - 65.74
+     - 58.16 (missed)
+     - 63.37
+     - 56.88 (missed)
+     - 65.25
+     - 62.17
+   * - pga_ota
+     - pm_noload_dm (deg)
+     - >= 45
+     - 58.68
+     - 61.19
+     - 62.95
+     - 62.46
+     - 56.92
+     - 61.92
+   * - pga_ota
+     - gm_outputs_open (dB)
+     - >= 6
+     - 13.38
+     - 18.45
+     - 15.31
+     - 19.33
+     - 13.73
+     - 15.54
+   * - pga_ota
+     - pm_noload_cm (deg)
+     - >= 45
+     - 80.26
+     - 92.97
+     - 92.09
+     - 95.32
+     - 79.36
+     - 92.42
+   * - pga_cmfb
+     - cm_error (mV)
+     - <= 10
+     - 10.49 (missed)
+     - 8.829
+     - 4.537
+     - 6.665
+     - 7.245
+     - 5.917
+   * - pga_cmfb
+     - cm_gain_fullscale (dB)
+     - >= 6
+     - 13.13
+     - 9.022
+     - 10.2
+     - 8.497
+     - 12.24
+     - 10.18
+   * - pga_cmfb
+     - pm_cm_fullscale (deg)
+     - >= 45
+     - 99.14
+     - 109.3
+     - 110
+     - 110.9
+     - 102.2
+     - 113.3
+   * - pga_bias
+     - startup (us)
+     - <= 20
+     - 6.091
+     - 2.733
+     - 3.244
+     - 2.886
+     - 6.293
+     - 5.504
+   * - pga_ladder
+     - ladder_ratio (dB)
+     - <= 0.005
+     - 0.000807
+     - 0.000927
+     - 0.001598
+     - 0.0008654
+     - 0.0008105
+     - 0.002526
+   * - pga_testbus
+     - switch_tap (kohm)
+     - <= 10
+     - 1.155
+     - 0.9705
+     - 4.444
+     - 2.208
+     - 1.099
+     - 0.9705
+   * - pga_testbus
+     - switch_tap_hot (kohm)
+     - <= 2.5
+     - 1.155
+     - 0.9705
+     - 4.444 (missed)
+     - 2.208
+     - 1.099
+     - 0.9705
+   * - pga_testbus
+     - switch_force (kohm)
+     - <= 5
+     - 0.8249
+     - 0.7217
+     - 2.413
+     - 1.454
+     - 0.8254
+     - 0.7217
+   * - pga_testbus
+     - switch_sense (kohm)
+     - <= 5
+     - 1.116
+     - 0.9676
+     - 3.368
+     - 1.98
+     - 1.114
+     - 0.9676
+   * - pga_testbus
+     - switch_pad (kohm)
+     - <= 5
+     - 1.116
+     - 0.9676
+     - 3.368
+     - 1.98
+     - 1.114
+     - 0.9676
+   * - pga_keeper
+     - settling (ns)
+     - <= 1000
+     - 588.6
+     - 515
+     - 544.4
+     - 718
+     - 496.6
+     - 645.9
+   * - pga_keeper
+     - settle_slew (ns)
+     - <= 250
+     - 186.6
+     - 192.1
+     - 206.3
+     - 220.2
+     - 185
+     - 193
+   * - pga_keeper
+     - settle_linear (ns)
+     - <= 550
+     - 402
+     - 322.9
+     - 338.1
+     - 497.8
+     - 311.7
+     - 452.9
+   * - pga_keeper
+     - slow_residue (%)
+     - <= 0.05
+     - 0.02298
+     - 0.02608
+     - 0.02767
+     - 0.1245 (missed)
+     - 0.003279
+     - 0.05443 (missed)
+   * - pga_keeper
+     - settle_kick (ns)
+     - <= 1000
+     - 527.4
+     - 469.3
+     - 514.6
+     - 556.3
+     - 362.7
+     - 640.8
+   * - pga_keeper
+     - keeper_delay (ns)
+     - >= 1
+     - 3.323
+     - 3.399
+     - 4.201
+     - 5.29
+     - 2.819
+     - 3.895
+   * - pga_keeper
+     - settle_reconnect (ns)
+     - <= 1000
+     - 522.6
+     - 436.4
+     - 526.4
+     - 598.2
+     - 402.9
+     - 634.7
+
+.. crossings table end
+
+Every block works at every crossing, and five rows miss there, all at 85 C and
+1.08 V or at -40 C and 1.32 V: dc_gain (76.6 and 79.7 dB), crossover (3.05 MHz),
+pm_force_24db (56.9 and 58.2 degrees), cm_error (10.5 mV) and slow_residue (0.125
+and 0.054%). Each stands on the pending list with its figure. The tap gate's 4.4
+kohm at -40 C is judged against the 2.5 kohm that only 85 C must meet, and holds
+its 10 kohm row.
+

@@ -6,7 +6,8 @@ The plan of the PGA ("PGA for the 10-bit SAR ADC: architecture") was reviewed by
 reviewers who had no part in it. They worked concrete cases by hand and with lumped
 models of the OTA, and ran no circuit simulation, so the figures in the failing-case
 column are their estimates. The plan was then fixed, and a second review of the fixed
-plan added R12 and R13.
+plan added R12 and R13. A third review, of revision 3 with the first cut's figures,
+added R14 to R16.
 
 1. Findings
 ===========
@@ -33,11 +34,12 @@ built is on the pending list.
      - Rc is an rppd resistor in series with a triode MOS biased from a replica of
        the stage-2 device, so the 1/gm2 part tracks. Stage 2 runs at 10 uA a side,
        and the crossover spread is held to 1.5:1 or less over the corners.
-     - loop bench: pm_dm_deg and fc_dm_mhz at all five corners (58 to 81 degrees,
-       3.6 to 6.8 MHz, rows pm_differential and crossover). settle bench:
-       settle_ns at every corner. The replica copies the stage-1 load, and the
-       spread is 1.9:1, above the plan's 1.5:1. The Rc zero in a pole list is not
-       yet built, listed as pending.
+     - loop bench: pm_dm_deg and fc_dm_mhz at all five corners (rows
+       pm_differential and crossover, extracted core). settle bench: settle_ns
+       at every corner. poles bench: rc_zero_mhz with its parts (Cc2, the triode
+       and rppd parts of Rc, 1/gm2) from the operating point, printed against
+       the plan's 1.5 to 2.5 MHz in stretch row rc_zero_plan. The crossover
+       spread is 1.9:1, above the plan's 1.5:1, and stays on the pending list.
    * - R2
      - serious
      - Settling was budgeted as 6.9 time constants of one pole. The closed loop
@@ -52,8 +54,9 @@ built is on the pending list.
      - settle bench: settle_ns, slew_ns and linear_ns at every corner, and the
        largest error from 700 ns after the step on (residue_pct, row
        slow_residue, 0.05% or less), which bounds the slow poles' share. It is
-       0.025 to 0.037% (schematic). The closed-loop pole list is not yet built,
-       listed as pending.
+       0.025 to 0.037% (schematic). poles bench: the slow closed-loop pole and
+       its step term at 700 ns from a rational fit of the closed-loop response
+       (row pole_residue, 0.05% or less).
    * - R3
      - serious
      - A transmission gate with both terminals at 0.6 V on a 1.08 V supply at
@@ -75,10 +78,11 @@ built is on the pending list.
        states, and every polarity change passes through that state. Force gates are
        5 kohm or less, and each pad has one rhigh isolation resistor shared by both
        pad paths. The margin is 45 degrees or more at every code.
-     - loop bench: code1_pm_dm_deg to code4_pm_dm_deg and force24_pm_dm_deg, 47 to
-       53 degrees with the pads through 15 kohm (schematic). testmode bench:
-       idle_ring_mv and done_ring_mv. The done state still rings for about 3 us
-       after the last reading, which is open and on the pending list.
+     - loop bench: code1_pm_dm_deg to code4_pm_dm_deg and force24_pm_dm_deg
+       (rows pm_6db to pm_24db, and pm_force_24db at 60 degrees or more with the
+       rppd pad resistors). testmode bench: idle_ring_mv and done_ring_mv, with
+       the done window 3.3 to 4.8 us after DONE rises. DONE leaves the pads open,
+       as IDLE does (design note 25).
    * - R5
      - serious
      - At full-scale output (0.35 and 0.85 V) each DDA pair sees 0.25 V and is
@@ -98,8 +102,11 @@ built is on the pending list.
        costs 19 to 24 degrees of margin instead of 7.
      - The input node is budgeted at 250 fF for the pair, ladder, gates and wiring,
        and the ladder total is lowered to 120 kohm (30 kohm tap impedance at 0 dB).
-     - loop bench: pm_dm_deg. The input-node capacitance and the tap-node pole are
-       not yet built, listed as pending.
+     - loop bench: pm_dm_deg. poles bench: input_node_ff and tap_pole_mhz at
+       every corner on the extracted core, printed against the 250 fF budget in
+       stretch row input_node_plan. The node holds about 300 fF, half of it the
+       input pair, so the budget is missed and listed, while the margin rows are
+       met with the 1.5 um ladder of design note 28.
    * - R7
      - major
      - The tester's 10 Mohm scales each reading by its path resistance. The sense
@@ -129,9 +136,10 @@ built is on the pending list.
        Gains and offset come from one deck, the ladder keeps to 40 rppd devices or
        fewer a side, and faults are aimed at short benches. A run takes 60 s or
        less.
-     - The README gives the CI wall time. A testmode run at hold = 16 took 53 to
-       117 s in the last full sign-off runs, so the 60 s target is open and on the
-       pending list.
+     - The README gives the measured CI wall time. The 60 s target per run was
+       withdrawn with revision 3 of the plan, since the gain rows come first. A
+       testmode run at hold = 32 simulates 167 us and took 3.5 minutes at
+       ff_cold run alone (schematic).
    * - R10
      - major
      - The specification asks for every zero above unity gain. With no capacitor on
@@ -141,8 +149,9 @@ built is on the pending list.
      - The Rc zero is the one zero below crossover, at three times the output pole
        or more, and every other zero lies above crossover. The slow pole's residue
        is bounded as in R2. The specification's rows are unchanged.
-     - loop bench: pm_dm_deg at every corner. The pole and zero list is not yet
-       built, listed as pending.
+     - loop bench: pm_dm_deg at every corner. poles bench: the Rc zero from the
+       operating point and the closed-loop poles from a rational fit, with the
+       slow pole's step term at 700 ns (row pole_residue).
    * - R11
      - minor
      - The offset shares (1.5 mV for the pair, 1 mV for the loads) give 5.75 mV at
@@ -167,14 +176,49 @@ built is on the pending list.
      - The loop relied on the ADC's 2 pF, which a SAR ADC disconnects during
        conversion. With only parasitic load the output pole and crossover move up,
        and the loop can ring into the next acquisition.
-     - None in the circuit. A sweep of Cc1 and Rc found no size that is stable
-       with parasitic load alone while keeping the loaded rows, so a fixed load or
-       a change of compensation is needed.
-     - loop bench: noload_pm_dm_deg and noload_pm_cm_deg, the differential and
-       common-mode margins with the ADC switch open. settle bench:
-       reconnect_settle_ns, with the 2 pF reconnected holding the opposite
-       full-scale sample. noload_pm_dm_deg is 27 degrees at ff_cold, 35 at
-       ff_hot and 42 at tt, with crossover at 25 to 41 MHz (loop bench,
-       schematic), so the item is open and on the pending list. The common-mode
-       margin with no load is 58 to 86 degrees, and reconnect_settle_ns is 368 to
-       618 ns.
+     - A keeper (circuits/pga_keeper.spice) closes a 2 pF cap_cmim onto each
+       output through a transmission gate whenever adc_samp is low, a few
+       nanoseconds after it falls, so the loop sees 2 to 2.5 pF in every ADC
+       state. A sweep of Cc1 and Rc had found no size stable with parasitic load
+       alone.
+     - loop bench: noload_pm_dm_deg and noload_pm_cm_deg with the ADC switch
+       open and the keeper closed (rows pm_noload_dm and pm_noload_cm), and
+       open_gm_dm_db with both open (row gm_outputs_open, 6 dB or more). settle
+       bench: kick_settle_ns, the keeper closing with the opposite full-scale
+       output (row settle_kick), and reconnect_settle_ns (row
+       settle_reconnect), each back within 1 mV.
+   * - R14
+     - serious
+     - At 24 dB with the pads on the outputs the loop had 45 to 49 degrees and
+       rang at about 0.4 MHz, and the 10 pF pad load jumps by about 0.19 V per
+       side as a pad gate closes. The 18 and 24 dB readings were up to 1.75 dB
+       off at hold = 16.
+     - A test state of code k lasts hold x 2^floor(k/2) clocks and both OFFSET
+       states four times hold (rtl/pga_ctrl.sv). The pad resistors are rppd
+       of 2 um by 240 um, whose spread over the corners is 1.2:1 against 2.2:1
+       for rhigh (design note 23). The hold comes from two runs at hold = 128
+       at ss_hot and ss_cold (design note 24), and the bench runs at hold = 32.
+     - loop bench: force24_pm_dm_deg (row pm_force_24db, 60 degrees or more).
+       testmode bench: gain0_err_db to gain24_err_db at 12 samples a corner,
+       and dev_STATE_mv, each OUT reading's largest deviation from its strobe
+       value over its last 2.5 us. The two hold = 128 runs are recorded in
+       design note 24.
+   * - R15
+     - minor
+     - The current table still showed 82 uA, while the first cut draws 95.9 uA
+       at typical, so a keeper driver that draws current could break the
+       supply row.
+     - The keeper and its driver are static CMOS and draw leakage only. The
+       plan's table carries the measured split.
+     - current bench: idd_track_ua with adc_samp high and idd_convert_ua with
+       it low (row supply_current takes the larger).
+   * - R16
+     - minor
+     - A keeper that closes before the ADC's switch has opened moves the sample
+       being taken, and a bench that drives both from one source cannot show it.
+     - adc_samp falls no later than the ADC's switch opens, and the keeper's
+       driver closes its switches through a weak pull-down onto a MIM
+       capacitor, 2 to 6 ns later. The settle bench opens the ADC's switch on
+       the same edge as adc_samp, the latest case.
+     - settle bench: keeper_delay_ns from adc_samp at vdd/2 to the keeper's
+       NMOS gate at vdd/2, at every corner (row keeper_delay, 1 ns or more).

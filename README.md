@@ -5,17 +5,20 @@ Gatva PGA is a fully differential programmable-gain amplifier in IHP SG13G2 at
 gives 0, 6, 12, 18 and 24 dB from an rppd ladder whose tap switches sit at the OTA
 inputs and carry no signal current. The OTA has three stages with embedded
 compensation (Cc2 and Rc across the second stage, Cc1 into the third stage's
-cascode source), so no capacitor loads the outputs. A production tester can force
-a voltage pair onto the ladder inputs, sense those nodes and read offset and every
-gain step through two pads, sequenced by a small SystemVerilog controller.
+cascode source), so no capacitor loads the outputs. While the ADC converts and its
+sampling switch is open, a keeper holds 2 pF on each output, so the loop always
+sees the load that it is compensated for. A production tester can force a voltage
+pair onto the ladder inputs, sense those nodes and read offset and every gain step
+through two pads, sequenced by a small SystemVerilog controller. The OTA and the
+common-mode loop are drawn and signed off extracted.
 
 ```
  inp o--+--[ ladder P: rppd ]-----------------------------+--o outn
         |        | taps 0..24 dB (gates at the OTA input) |
         |        +---------> vip +--------------------+   |
-        |                        | OTA  1 -> 2 -> 3   |---+
-        |                        | Cc2+Rc, Cc1->casc  |---+
-        |        +---------> vin +--------------------+   |
+        |                        | OTA  1 -> 2 -> 3   |---+---[keeper 2 pF]
+        |                        | Cc2+Rc, Cc1->casc  |---+---[keeper 2 pF]
+        |        +---------> vin +--------------------+   |      ^ adc_samp low
         |        | taps               |          |        |
  inn o--+--[ ladder N: rppd ]---------|----------|--------+--o outp
         |                        pga_bias    pga_cmfb (DDA) <-- vcm
@@ -87,31 +90,35 @@ reason.
 
 ## 2. Commands
 
-Both commands do all of their set-up on a fresh machine of this kind.
+Each command does all of its set-up on a fresh machine of this kind.
 
 | Purpose | Command |
 |---|---|
 | Main job: the whole circuit at typical, printing settling and the five gains | `make main` |
+| Drawn core: GDS of pga_ota and pga_cmfb under `build/layout/` | `make layout` |
+| Shortest bench of each block at the corner crossings, written into the design notes | `make crossings` |
 | Tests: builds everything, runs the measurement tests and every sign-off configuration | `bash .ci/run` |
 
 `.ci/run` installs the Python packages it uses (pytest, numpy) and then runs
-`make check`, which builds the controller for ngspice, runs `python3 -m pytest -q
-tests` and `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`. A whole run took 11 min 40 s and 13 min 57 s in two runs on 8 cores,
-most of it in the 83 testmode runs (12 mismatch samples at each corner and 30 at
-tt for the offset), each of which took 53 to 117 s with eight runs sharing the
-cores.
+`make check`, which builds the controller for ngspice and the drawn core, runs
+`python3 -m pytest -q tests` and `signoff run` on every configuration in `signoff/`,
+and prints `signoff/pending`. Most of the run goes to the testmode bench: each of its 78 runs (12 mismatch
+samples at each corner and 30 at tt) simulates 167 us at hold = 32, which took
+3.5 minutes for one run alone at ff_cold.
 
 ## 3. Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. It
 runs every bench of `signoff/pga.toml` at the corners and mismatch samples of the
-locked limits in `signoff/pga.limits.toml`, and its last line is its verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
-pending list, which is the state of this first cut.
+locked limits in `signoff/pga.limits.toml`, and `signoff/pga_core.toml` checks the
+drawn core for DRC, LVS and extraction with one row on each drawn block. Its last
+line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is on the pending list, which is the state of this revision, since the
+model, the sequencer bench and the controller's flow are not built yet.
 
 The project also needs ngspice 45 with its Icarus bridge (`ivlng`), Icarus
-Verilog 13, Python 3 and the IHP SG13G2 kit in `$PDK_ROOT`, all of which the
+Verilog 13, Python 3, KLayout's Python module (in `$PYTHON_EXE`), Magic and netgen
+for signoff's extraction, and the IHP SG13G2 kit in `$PDK_ROOT`, all of which the
 machine image provides.
 
 ## 4. Contents
@@ -124,10 +131,19 @@ The files of the design are listed below.
 | `circuits/pga_cmfb.spice` | output common-mode loop, two DDA pairs behind rhigh dividers |
 | `circuits/pga_bias.spice` | bias from iref, input cascode replica, Rc replica |
 | `circuits/pga_ladder.spice` | two rppd ladders, tap gates, break-before-make drivers |
-| `circuits/pga_testbus.spice` | force, sense and pad gates, pad isolation resistors |
-| `circuits/pga.spice` | top level and the control buffers (sg13g2_buf_2) |
+| `circuits/pga_testbus.spice` | force, sense and pad gates, rppd pad isolation resistors |
+| `circuits/pga_keeper.spice` | 2 pF per output behind transmission gates, delayed close on adc_samp |
+| `circuits/pga.spice` | top level, control buffers (sg13g2_buf_2) and wire estimates between blocks |
 | `rtl/pga_ctrl.sv` | gain decode and test sequencer |
+| `layout/pga_core.py` | klayout.db script drawing pga_ota and pga_cmfb from the kit's PCells |
+| `layout/rules.py` | the project's own check of LU.b and the wide-metal spacing rules |
 | `benches/` | ngspice testbenches, one per row group |
 | `measure/` | measurement commands run after the benches, tested in `tests/` |
+| `crossings/` | configuration and script of `make crossings` |
 | `doc/design_review.rst` | review findings and the run that covers each |
-| `doc/design_notes.rst` | design failures met, with cause and fix |
+| `doc/design_notes.rst` | design failures met, with cause and fix, and the crossings table |
+| `doc/pga_core_layout.png` | picture of the drawn core, made by `make layout-image` |
+
+Every block that is not drawn ends with a ruled section of wire estimates, one
+capacitor to vss per routed net at 0.1 fF per um of expected Metal2 route and 0.3 fF
+per via stack. The drawn blocks are simulated from their extraction instead.
