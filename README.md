@@ -29,32 +29,40 @@ common-mode loop are drawn and signed off extracted.
 
 ## 1. Results
 
-The table below gives the first-cut figure of every row of `signoff/pga.toml`,
-the specification's and the project's own. Every figure comes from the schematic
-(no layout is drawn yet) in the run `signoff run signoff/pga.toml`, whose report is
-`build/signoff/pga/report.json`. The typical column is the tt corner (1.2 V, 27 C)
-without mismatch, and the worst column is the figure the run judged over the five
-corners, which for the test-mode rows is 3 sigma over their fixed-seed mismatch
-samples. Rows marked pending are listed in `signoff/pending` with their figure and
-reason.
+The table below gives the figure of every row of `signoff/pga.toml`, the
+specification's and the project's own, from one run of `bash .ci/run` on a clean
+clone of this revision (`signoff run signoff/pga.toml`, report
+`build/signoff/pga/report.json`). The OTA and the common-mode loop are simulated from
+their extracted layout in every bench, and the bias, ladder, test bus, keeper and
+buffers from their schematics with the wire estimates of section 4. signoff words
+every figure of this configuration of kind models as "on the schematic", while the
+run's netlists hold the extraction of the two drawn cells. The typical column is the
+tt corner (1.2 V, 27 C), and for the test-mode rows it is the 3-sigma band about the
+mean of the fixed-seed mismatch samples at tt. The worst column is the figure that
+the run judged over the five corners. Rows marked pending are listed in
+`signoff/pending` with their reason, and stretch rows gate nothing. The same run
+signed off `signoff/pga_core.toml` with zero DRC errors, an LVS match of both drawn
+cells and 1030 fF of extracted wiring in pga_ota and 306 fF in pga_cmfb, and both
+planted faults (ladder_segment_short and layout_tie_dropped) were caught.
 
 | Row | Limit | Typical | Worst of the run | Status |
 |---|---|---|---|---|
-| function_tt | 0.1 dB or less | 0.0041 | 0.0041 at tt | met |
-| function | 0.1 dB or less | 0.0041 | 0.0131 at ss_cold | met |
-| settling | 1000 ns or less | 515.9 | 651.6 at ss_hot | met |
-| pm_differential | 55 deg or more | 64.09 | 58.09 at ff_cold | met |
-| pm_common_mode | 45 deg or more | 94.7 | 89.79 at ff_cold | met |
-| dc_gain | 80 dB or more | 91.03 | 84.45 at ff_hot | met |
-| gain_0db | -0.1 to 0.1 dB | 0.00236 | 0.0799 at ss_cold, 3 sigma | met |
-| gain_6db | -0.1 to 0.1 dB | -0.0219 | 0.121 at ss_cold, 3 sigma | pending |
-| gain_12db | -0.1 to 0.1 dB | -0.0913 | -0.255 at ff_hot, 3 sigma | pending |
-| gain_18db | -0.1 to 0.1 dB | 0.179 | 1.014 at ss_hot, 3 sigma | pending |
-| gain_24db | -0.1 to 0.1 dB | 1.219 | 1.748 at ss_hot, 3 sigma | pending |
-| offset | -6 to 6 mV | 0 | 3.82 at tt, 3 sigma | met |
-| noise | 40 uVrms or less | 29.27 | 38.74 at ss_hot | met |
-| supply_current | 100 uA or less | 95.85 | 95.85 at tt | met |
-| startup | 20 us or less | 3.678 | 4.74 at ss_cold | met |
+| function_tt | 0.1 dB or less | 0.004423 | 0.004423 at tt | met |
+| function | 0.1 dB or less | 0.004423 | 0.01052 at ss_hot | met |
+| settling | 1000 ns or less | 525.9 | 642.9 at ss_hot | met |
+| pm_differential | 55 deg or more | 61.27 | 55.31 at ff_cold | met |
+| pm_common_mode | 45 deg or more | 89.48 | 83.01 at ff_cold | met |
+| dc_gain | 80 dB or more | 91.05 | 84.48 at ff_hot | met |
+| gain_0db | -0.1 to 0.1 dB | 3 sigma -0.009201 to 0.02025 | 0.03469 at ss_cold, 3 sigma | met |
+| gain_6db | -0.1 to 0.1 dB | 3 sigma -0.01563 to 0.02607 | 0.04158 at ss_cold, 3 sigma | met |
+| gain_12db | -0.1 to 0.1 dB | 3 sigma -0.02387 to 0.02914 | 0.0385 at ss_cold, 3 sigma | met |
+| gain_18db | -0.1 to 0.1 dB | 3 sigma -0.02702 to 0.03439 | 0.04761 at ss_cold, 3 sigma | met |
+| gain_24db | -0.1 to 0.1 dB | 3 sigma -0.03426 to 0.05074 | 0.06635 at ss_cold, 3 sigma | met |
+| offset | -6 to 6 mV | 3 sigma -2.766 to 3.12 | 3.12 at tt, 3 sigma | met |
+| noise | 40 uVrms or less | 29.05 | 38.34 at ss_hot | met |
+| supply_current | 100 uA or less | 95.82 | 95.82 at tt | met |
+| thd | -60 dB or less | -95.28 | -95.28 at tt | stretch, met |
+| startup | 20 us or less | 3.603 | 6.338 at ss_cold | met |
 | model_settling | 15 % or less | not built | not built | pending |
 | sequencer_bench | 0 or less | not built | not built | pending |
 | sequencer_reset | 0 or less | not built | not built | pending |
@@ -63,30 +71,42 @@ reason.
 | flow_hold_slow | 0 ns or more | not built | not built | pending |
 | flow_setup_fast | 0 ns or more | not built | not built | pending |
 | flow_hold_fast | 0 ns or more | not built | not built | pending |
-| settle_slew | 250 ns or less | 192 | 224.1 at ss_hot | met |
-| settle_linear | 550 ns or less | 323.9 | 427.5 at ss_hot | met |
-| slow_residue | 0.05 % or less | 0.0295 | 0.0371 at ss_hot | met |
-| settle_reconnect | 1000 ns or less | 458.1 | 617.6 at ss_hot | met |
-| crossover | 3.5 to 7 MHz | 4.733 | 3.604 at ss_hot | met |
-| pm_6db | 45 deg or more | 64.4 | 60.87 at ff_cold | met |
-| pm_12db | 45 deg or more | 64.36 | 63.13 at ff_cold | met |
-| pm_18db | 45 deg or more | 63.75 | 62.96 at ff_cold | met |
-| pm_24db | 45 deg or more | 65.09 | 62.49 at ss_cold | met |
-| pm_force_24db | 45 deg or more | 47.52 | 45.67 at ff_hot | met |
-| pm_noload_dm | 45 deg or more | 42.38 | 27.02 at ff_cold | pending |
-| pm_noload_cm | 45 deg or more | 71.33 | 57.71 at ss_cold | met |
-| cm_error | 10 mV or less | 3.154 | 8.423 at ff_cold | met |
-| cm_gain_fullscale | 6 dB or more | 12.35 | 9.622 at ss_hot | met |
-| pm_cm_fullscale | 45 deg or more | 101.6 | 97.37 at ff_hot | met |
-| ring_idle | 2 mV or less | 0 | 0.000933 at ss_hot | met |
-| ring_done | 2 mV or less | 65.46 | 107.8 at ss_hot | pending |
+| settle_slew | 250 ns or less | 188.8 | 220.2 at ss_hot | met |
+| settle_linear | 550 ns or less | 337.1 | 422.7 at ss_hot | met |
+| slow_residue | 0.05 % or less | 0.009034 | 0.03773 at ss_hot | met |
+| settle_kick | 1000 ns or less | 429.4 | 573 at ff_hot | met |
+| keeper_delay | 1 ns or more | 3.368 | 1.948 at ff_cold | met |
+| settle_reconnect | 1000 ns or less | 428.7 | 580.8 at ss_hot | met |
+| pole_residue | 0.05 % or less | 0.0003633 | 0.006495 at ss_hot | met |
+| rc_zero_plan | 1.5 to 2.5 MHz | 1.712 | 1.413 at ss_hot | stretch, missed |
+| input_node_plan | 250 fF or less | 285.3 | 297.7 at ff_cold | stretch, missed |
+| crossover | 3.5 to 7 MHz | 4.672 | 3.557 at ss_hot | met |
+| pm_6db | 45 deg or more | 62.09 | 58.7 at ff_cold | met |
+| pm_12db | 45 deg or more | 62.33 | 61.27 at ff_cold | met |
+| pm_18db | 45 deg or more | 61.82 | 61.18 at ff_cold | met |
+| pm_24db | 45 deg or more | 63.16 | 60.71 at ss_cold | met |
+| pm_force_24db | 60 deg or more | 61.37 | 61.06 at ss_hot | met |
+| pm_noload_dm | 45 deg or more | 59.67 | 53.71 at ff_cold | met |
+| gm_outputs_open | 6 dB or more | 15.49 | 13.42 at ss_cold | met |
+| pm_noload_cm | 45 deg or more | 88.7 | 81.49 at ff_cold | met |
+| cm_error | 10 mV or less | 3.148 | 8.419 at ff_cold | met |
+| cm_gain_fullscale | 6 dB or more | 12.36 | 9.629 at ss_hot | met |
+| pm_cm_fullscale | 45 deg or more | 100.7 | 98.18 at ff_hot | met |
+| ring_idle | 2 mV or less | 0.00046 | 0.001252 at ss_cold | met |
+| ring_done | 2 mV or less | 0.0004319 | 0.002607 at ss_hot | met |
 | switch_tap | 10 kohm or less | 1.044 | 4.444 at ss_cold | met |
-| switch_tap_hot | 2.5 kohm or less | 1.044 | 2.208 at ss_hot | met |
-| switch_force | 5 kohm or less | 0.79 | 2.413 at ss_cold | met |
+| switch_tap_hot | 2.5 kohm or less | 85 C only | 2.208 at ss_hot | met |
+| switch_force | 5 kohm or less | 0.7905 | 2.413 at ss_cold | met |
 | switch_sense | 5 kohm or less | 1.064 | 3.368 at ss_cold | met |
 | switch_pad | 5 kohm or less | 1.064 | 3.368 at ss_cold | met |
-| ladder_ratio | 0.005 dB or less | 0.000595 | 0.00286 at ff_hot | met |
-| rppd_noise | 0.9 to 1.1  | 1 | 1 at tt | met |
+| ladder_ratio | 0.005 dB or less | 0.0007762 | 0.003165 at ff_hot | met |
+| rppd_noise | 0.9 to 1.1 | 1 | 1 at tt | met |
+| lu_b | 0 or less | 0 | 0 at tt | met |
+| wide_space | 0 or less | 0 | 0 at tt | met |
+
+The drawn core is shown below (`make layout-image`).
+
+![Drawn OTA core](doc/pga_core_layout.png)
 
 ## 2. Commands
 
@@ -102,9 +122,11 @@ Each command does all of its set-up on a fresh machine of this kind.
 `.ci/run` installs the Python packages it uses (pytest, numpy) and then runs
 `make check`, which builds the controller for ngspice and the drawn core, runs
 `python3 -m pytest -q tests` and `signoff run` on every configuration in `signoff/`,
-and prints `signoff/pending`. Most of the run goes to the testmode bench: each of its 78 runs (12 mismatch
-samples at each corner and 30 at tt) simulates 167 us at hold = 32, which took
-3.5 minutes for one run alone at ff_cold.
+and prints `signoff/pending`. The whole run took 51 minutes on 8 cores, over the
+30-minute aim, because the binding gain rows need hold = 32 (design note 24). Most of
+it goes to the 83 testmode runs (12 mismatch samples at each corner, 30 at tt and the
+nominal runs), each of which simulates 167 us and took 3.5 minutes alone at
+ff_cold.
 
 ## 3. Sign-off
 
