@@ -428,18 +428,6 @@ the step reached 0.013% but the margin at ff_cold fell to 54.5 degrees, and at
 ff_cold, with crossover 3.56 MHz at ss_hot (``signoff sim signoff/pga.toml settle``
 and ``loop``, extracted core).
 
-31. Transient fallback in the common-mode sweep
-===============================================
-
-The sign-off run notes that the cmsweep bench at tt reached one operating point only
-through ngspice's transient fallback: first the operating point at full-scale input
-for the AC run, after the DC sweep. Stepping the input there in three operating
-points, and nodesets of 0.85 and 0.35 V on the outputs, each moved the fallback into
-the DC sweep instead, and so did running the sweep from full scale down (scratch
-copies of the bench at tt, extracted core). The case is open and on the pending
-list. The bench's figures at tt (3.15 mV, 12.4 dB and 100.7 degrees) agree with those
-of every try within 0.01.
-
 30. Corner crossings
 ====================
 
@@ -735,3 +723,15 @@ and 0.054%). Each stands on the pending list with its figure. The tap gate's 4.4
 kohm at -40 C is judged against the 2.5 kohm that only 85 C must meet, and holds
 its 10 kohm row.
 
+31. Transient fallback in the common-mode sweep
+===============================================
+
+The sign-off run notes that the cmsweep bench at tt reached one operating point only
+through ngspice's transient fallback, the one at full-scale input for the AC run
+after the DC sweep. Stepping the input there in three operating points, nodesets of
+0.85 and 0.35 V on the outputs, a sweep from full scale down, and the full-scale AC
+run first with the nodesets followed by a sweep in 5 mV steps each left at least one
+fallback, in the last try at one point of the DC sweep (scratch copies of the bench
+at tt, extracted core). The case is open and on the pending list. The bench's
+figures at tt (3.15 mV, 12.4 dB and 100.7 degrees) agree with those of every try
+within 0.01.
