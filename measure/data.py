@@ -154,6 +154,16 @@ def read_named(path):
 # Waveform helpers
 # ----------------------------------------------------------------------
 
+def threshold_crossings(time, value, threshold, rising_only=False):
+    """Interpolated times at which value crosses threshold."""
+    high = value > threshold
+    edges = np.flatnonzero(high[:-1] != high[1:])
+    if rising_only:
+        edges = edges[~high[edges]]
+    fraction = (threshold - value[edges]) / (value[edges + 1] - value[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
 def window_mean(time, value, start, stop):
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"window {start:g} s to {stop:g} s is not inside "

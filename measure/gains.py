@@ -30,9 +30,7 @@ def strobe_centres(time, strobe, threshold):
     high = strobe > threshold
     if high[0] or high[-1]:
         raise data.MeasureError("strobe is high at the start or end of the record")
-    edges = np.flatnonzero(high[:-1] != high[1:])
-    fraction = (threshold - strobe[edges]) / (strobe[edges + 1] - strobe[edges])
-    crossings = time[edges] + fraction * (time[edges + 1] - time[edges])
+    crossings = data.threshold_crossings(time, strobe, threshold)
     return (crossings[0::2] + crossings[1::2]) / 2
 
 

@@ -22,13 +22,10 @@ def parser():
 
 
 def first_rise(time, gate, threshold):
-    high = gate > threshold
-    rises = np.flatnonzero(~high[:-1] & high[1:])
+    rises = data.threshold_crossings(time, gate, threshold, rising_only=True)
     if rises.size == 0:
         raise data.MeasureError(f"the gate never rises through {threshold:g} V")
-    k = rises[0]
-    fraction = (threshold - gate[k]) / (gate[k + 1] - gate[k])
-    return time[k] + fraction * (time[k + 1] - time[k])
+    return rises[0]
 
 
 def measure(time, v, start, stop):

@@ -176,3 +176,15 @@ def test_command_fails_on_missing_file(tmp_path):
     assert result.stdout == ""
     assert "measure.loopgain: error:" in result.stderr
     assert "absent.dat: no such file" in result.stderr
+
+
+def test_threshold_crossings_interpolate_both_edges():
+    # a 0 to 1.2 V pulse with 10 ns edges, crossing 0.6 V at 105 and 305 ns
+    time = np.arange(0, 400e-9, 10e-9)
+    value = np.interp(time, [100e-9, 110e-9, 300e-9, 310e-9], [0, 1.2, 1.2, 0])
+    both = data.threshold_crossings(time, value, 0.6)
+    assert both == pytest.approx([105e-9, 305e-9], abs=1e-12)
+    rising = data.threshold_crossings(time, value, 0.6, rising_only=True)
+    assert rising == pytest.approx([105e-9], abs=1e-12)
+    falling_first = data.threshold_crossings(time, 1.2 - value, 0.6, rising_only=True)
+    assert falling_first == pytest.approx([305e-9], abs=1e-12)
