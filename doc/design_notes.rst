@@ -735,3 +735,14 @@ fallback, in the last try at one point of the DC sweep (scratch copies of the be
 at tt, extracted core). The case is open and on the pending list. The bench's
 figures at tt (3.15 mV, 12.4 dB and 100.7 degrees) agree with those of every try
 within 0.01.
+
+32. Rules bench rebuilding the layout
+=====================================
+
+The rules bench first ran ``make layout`` itself. A fault reruns its row at every
+corner at once, so five copies wrote the same GDS together and one failed, and the
+second clean-clone run refused the planted layout_tie_dropped fault (SIGNOFF FAIL,
+faults). The bench now only reads the GDS that ``make layout`` and the fault's own
+build wrote. With the clean tree all five concurrent runs give lub_violations = 0,
+and with the patched layout all five give 12 (``signoff sim signoff/pga.toml
+rules``).
