@@ -61,3 +61,92 @@ main: rtl layout
 	signoff sim signoff/pga.toml function --corner tt
 	@awk 'NR > 1 { printf "code %d  gain %8.4f dB\n", $$1, 20 * log($$3 / $$2) / log(10) }' \
 	    build/signoff/pga.sim.function/spec/function/tt/function.dat
+
+# Sequencer bench around the model, and the controller's reset test
+.PHONY: seq
+
+seq:
+	python3 -m measure.seq
+
+# ---- digital flow ----------------------------------------------------------
+# Controller through ORFS on ihp-sg13g2, with its results in build/flow
+.PHONY: flow
+
+flow:
+	python3 flow/run.py
+
+# ---- model parameters --------------------------------------------------------
+# Typical-corner parameters of the real-number model for the sequencer bench
+# and chip-level simulation, written by the model bench
+.PHONY: model-params
+
+model-params: rtl layout
+	signoff sim signoff/pga.toml model --corner tt
+	cp build/signoff/pga.sim.model/spec/model/tt/pga_model_params.svh model/tt/
+
+# ---- model records -----------------------------------------------------------
+# Long runs of the model at typical, too slow for CI, each printing its figures
+VVP           ?= vvp
+MODEL_RECORDS := $(BUILD)/records
+
+.PHONY: model-records model-linearity model-spectrum model-conversion
+
+model-records: model-linearity model-spectrum model-conversion
+
+$(MODEL_RECORDS)/%_tb.vvp: model/records/%_tb.sv model/pga_model.sv model/tt/pga_model_params.svh
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -I model/tt -s $*_tb -o $@ $< model/pga_model.sv
+
+model-linearity: $(MODEL_RECORDS)/linearity_tb.vvp
+	$(VVP) -n $< +out=$(MODEL_RECORDS)/linearity.dat
+	python3 model/records/analyse.py linearity $(MODEL_RECORDS)/linearity.dat
+
+model-spectrum: $(MODEL_RECORDS)/spectrum_tb.vvp
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	$(VVP) -n $< +out=$(MODEL_RECORDS)/spectrum.dat
+	python3 model/records/analyse.py spectrum $(MODEL_RECORDS)/spectrum.dat \
+	    --freq 10e3 --plot $(MODEL_RECORDS)/spectrum.png
+
+model-conversion: $(MODEL_RECORDS)/conversion_tb.vvp
+	$(VVP) -n $< +out=$(MODEL_RECORDS)/conversion.dat
+	python3 model/records/analyse.py conversion $(MODEL_RECORDS)/conversion.dat
+
+# ---- model settling record ---------------------------------------------------
+# Full-scale step at each code, a code change each way and recovery from a
+# twice full-scale input at 24 dB, on the typical-corner model
+.PHONY: model-settling
+
+model-settling:
+	@mkdir -p $(MODEL_RECORDS)
+	$(IVERILOG) -g2012 -Wall -I model/tt -s settle_tb -o $(MODEL_RECORDS)/settle.vvp \
+	    model/pga_model.sv model/records/settle_tb.sv
+	@for run in code0 code1 code2 code3 code4 up down; do \
+	    $(VVP) -n $(MODEL_RECORDS)/settle.vvp +case=$$run +out=$(MODEL_RECORDS)/settle_$$run.dat > /dev/null \
+	    && python3 -m measure.settle --file $(MODEL_RECORDS)/settle_$$run.dat --t-step 1.5u \
+	        --prefix "$$run." || exit 1; \
+	done
+	@$(VVP) -n $(MODEL_RECORDS)/settle.vvp +case=overload +out=$(MODEL_RECORDS)/settle_overload.dat > /dev/null \
+	    && python3 -m measure.settle --file $(MODEL_RECORDS)/settle_overload.dat --t-step 1.5u \
+	        --band 1m --prefix overload.
+
+# ---- datasheet plots ---------------------------------------------------------
+# Pictures from the model, loop, noise and mismatch testmode runs at tt. The
+# runs take about 30 minutes, most of it the twelve testmode samples.
+.PHONY: plots plot-runs
+
+plot-runs: rtl layout
+	signoff sim signoff/pga.toml loop --corner tt
+	signoff sim signoff/pga.toml noise --corner tt
+	signoff sim signoff/pga.toml model --corner tt
+	signoff sim signoff/pga.toml testmode --corner tt --samples 12
+
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots.py
+
+# ---- datasheet runs ------------------------------------------------------------
+# Output swing and supply current at the five corners, beyond the sign-off rows
+.PHONY: datasheet-runs
+
+datasheet-runs: rtl layout
+	signoff sim doc/datasheet.toml swing current --corner tt,ss_cold,ss_hot,ff_cold,ff_hot

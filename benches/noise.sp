@@ -57,6 +57,10 @@ xadcn outn topn samp sampb vdd 0 adc_input
 .control
 op
 noise v(outp,outn) vinp dec 50 1k 1meg
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise.dat inoise_spectrum
 setplot noise2
 let vn = inoise_total*1e6
 echo "vn_uvrms = $&vn"

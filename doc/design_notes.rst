@@ -746,3 +746,63 @@ faults). The bench now only reads the GDS that ``make layout`` and the fault's o
 build wrote. With the clean tree all five concurrent runs give lub_violations = 0,
 and with the patched layout all five give 12 (``signoff sim signoff/pga.toml
 rules``).
+
+33. Model settling 29% off at ss_cold
+=====================================
+
+The first model took the OTA's loop gain as T0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wo)
+(1 + s/wp3)), fitted from 1 Hz to 100 MHz, with the output pole wo set by the load.
+Its 0 dB settling time was within 1.1% of the transistors' at tt, but 28.9% long at
+ss_cold, 11.8% at ss_hot and 10.2% at ff_cold (model bench, all five corners,
+extracted core). A 10 mV step at ss_cold showed the cause in the linear part alone:
+the transistors overshoot 7% and settle in 381 ns with a small undershoot, the
+model overshoots 3.7% and creeps in over 440 ns, and the fit missed the loop gain by
+up to 1.3 dB between 1 and 5 MHz. The model now carries a second zero and a second
+high pole (the Cc1 path, the output cascode and the tap node, which one real pole
+could not stand for), and the fit stops at 50 MHz, above which the loop gain is far
+below unity and the fit only chased the highest poles. The errors are 10.3, 7.3,
+3.5, 2.2 and 3.1% at ss_cold, tt, ss_hot, ff_cold and ff_hot (the fit replayed on
+the saved sweeps of that run). The model remains slower than the transistors in
+the first 100 ns of the step, where it slews about 10% later (model_slew_ns against
+transistor_slew_ns), which no loop-gain fit can mend.
+
+34. Model fit too slow for sign-off
+===================================
+
+The fit's simplex ran its full 3000 steps at every start, and one corner took two
+minutes of fitting. With a stop once the simplex has shrunk to 1e-7 in both cost and
+parameters, the same fit takes 3 to 14 s and gives the same parameters to four
+digits (the five corners of the run in note 33).
+
+35. Hold = 0 counted right only by wrap-around
+==============================================
+
+With hold = 0 standing for 256, an OFFSET state lasts 1024 clocks, which a 10-bit
+length turns into 0. Its last count, length - 1, then wrapped to 1023 and the state
+still lasted 1024 clocks, so the sequencer bench passed, but only by the wrap. The
+count and the length now have 11 bits.
+
+36. A planted Rc-replica slip that stopped the benches
+======================================================
+
+The first try at a circuit slip for the model, the Rc replica's diode Mr2 drawn as
+wide as the Rc devices (5.15 um), raised crossover to about 15 MHz with the phase
+through -180 degrees there. The model bench's fit then failed, and so did the poles
+bench's, so the slip would have crashed its row and not been caught by it. The
+planted fault uses a diode of 2 um, a plausible slip, which moves the model's Rc
+zero from 1.71 to 1.34 MHz and its crossover from 4.7 to 8.3 MHz, so the ratio of
+the two goes from 2.8 to 6.2 against the row's 2 to 5 (model bench at tt on the
+patched netlist). The transistors' margin falls to 52.4 degrees there.
+
+37. Model held at its limit after an overload
+=============================================
+
+The model clamped its outputs at the supply but let its dominant node and higher
+poles go on integrating. After 50 us of a 1.5 V input at 0 dB the output stayed at
+its limit for 35 us once the input returned to zero (scratch run of the model at
+typical), and the recovery grew with the time spent clipped. The model's states now
+hold while the output is at its limit and the drive pushes further into it, as the
+OTA's inner nodes saturate with the output. Recovery from twice full scale at
+24 dB then takes 1.68 us instead of 2.25 us (``make model-settling``), and the 0 dB
+step, which never reaches the limit, is unchanged at 565.5 ns. The transistors'
+recovery was not simulated.

@@ -7,7 +7,8 @@ reviewers who had no part in it. They worked concrete cases by hand and with lum
 models of the OTA, and ran no circuit simulation, so the figures in the failing-case
 column are their estimates. The plan was then fixed, and a second review of the fixed
 plan added R12 and R13. A third review, of revision 3 with the first cut's figures,
-added R14 to R16.
+added R14 to R16. R17 to R19 were found while the controller's own bench and flow
+were built, and were not part of a review.
 
 1. Findings
 ===========
@@ -222,3 +223,28 @@ built is on the pending list.
        the same edge as adc_samp, the latest case.
      - settle bench: keeper_delay_ns from adc_samp at vdd/2 to the keeper's
        NMOS gate at vdd/2, at every corner (row keeper_delay, 1 ns or more).
+   * - R17
+     - minor
+     - hold = 0 stands for 256, so an OFFSET state lasts 1024 clocks, which a
+       10-bit length holds as 0. The sequence still ran right, but only because
+       length - 1 wrapped to 1023.
+     - The count and the length have 11 bits (design note 35).
+     - seq bench: sequence_hold_0 checks every state's length at hold = 0 (row
+       sequencer_bench).
+   * - R18
+     - minor
+     - test_en and rst_n clear the sequencer asynchronously and are released
+       without a synchronizer. A release within the recovery or removal window of
+       a clock edge can leave the first state's count undefined.
+     - No synchronizer, because the tester changes both 20 ns or more after a
+       clock edge. The datasheet states the rule, and the flow times the release.
+     - flow bench: recovery and removal are part of the setup and hold slack at
+       both corners (rows flow_setup_slow to flow_hold_fast).
+   * - R19
+     - minor
+     - The controller reads hold in every clock, so a hold changed during a
+       sequence shortens or stretches the current state, and a state can miss its
+       last count and run on to the wrap of the count.
+     - None in the logic. The datasheet requires hold to stay constant through a
+       sequence, as a tester program keeps it.
+     - Not covered by a bench.

@@ -24,7 +24,7 @@ def parser():
                         help="end of the record taken (s); default: all of it")
     result.add_argument("--residue-at", type=data.number,
                         help="also print residue_pct, the largest error from "
-                        "this time after the step on, in % of the step (s)")
+                        "this time after the step on, in %% of the step (s)")
     result.add_argument("--band", type=data.number,
                         help="absolute settling band (V) for a disturbance "
                         "with no step; prints settle_ns alone")

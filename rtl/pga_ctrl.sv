@@ -41,7 +41,7 @@ module pga_ctrl (
 
     step_t      state_q, state_d;
     logic [2:0] code_q,  code_d;
-    logic [9:0] count_q, count_d;
+    logic [10:0] count_q, count_d;
 
     logic       fpos_q, fneg_q, psense_q, pout_q, strobe_q, done_q;
     logic       state_last, enter_gap;
@@ -58,11 +58,12 @@ module pga_ctrl (
     // -------------------------------------------------------------------------
     // A state of code k lasts hold x 2^floor(k/2) clocks, and both OFFSET states
     // four times hold, because the higher codes settle more slowly with the
-    // tester's pads on the outputs. hold = 0 counts as 256.
-    function automatic logic [9:0] length_of(step_t state, logic [2:0] code,
-                                             logic [7:0] base_hold);
-        logic [9:0] base;
-        base = (base_hold == 8'd0) ? 10'd256 : {2'b00, base_hold};
+    // tester's pads on the outputs. hold = 0 counts as 256, so an OFFSET
+    // state can last 1024 clocks, which needs the eleventh bit.
+    function automatic logic [10:0] length_of(step_t state, logic [2:0] code,
+                                              logic [7:0] base_hold);
+        logic [10:0] base;
+        base = (base_hold == 8'd0) ? 11'd256 : {3'b000, base_hold};
         if (state == OFFSET_OUT || state == OFFSET_SENSE)
             return base << 2;
         return base << code[2:1];
@@ -71,7 +72,7 @@ module pga_ctrl (
     // -------------------------------------------------------------------------
     // Next state
     // -------------------------------------------------------------------------
-    assign state_last = (count_q == length_of(state_q, code_q, hold) - 10'd1);
+    assign state_last = (count_q == length_of(state_q, code_q, hold) - 11'd1);
 
     always_comb begin
         state_d = state_q;
@@ -96,9 +97,9 @@ module pga_ctrl (
         endcase
 
         if (state_q == IDLE || state_q == DONE || state_last)
-            count_d = 10'd0;
+            count_d = 11'd0;
         else
-            count_d = count_q + 10'd1;
+            count_d = count_q + 11'd1;
     end
 
     // -------------------------------------------------------------------------
@@ -110,13 +111,13 @@ module pga_ctrl (
     // SENSE state, so its strobe reads the common pair while the OUT strobes
     // read the forced pair. No gain can be computed then, and hold must be 2
     // or more for a measurement.
-    assign enter_gap = (state_d == P_SENSE || state_d == N_SENSE) && count_d == 10'd0;
+    assign enter_gap = (state_d == P_SENSE || state_d == N_SENSE) && count_d == 11'd0;
 
     always_ff @(posedge clk or negedge seq_rst_n) begin
         if (!seq_rst_n) begin
             state_q  <= IDLE;
             code_q   <= 3'd0;
-            count_q  <= 10'd0;
+            count_q  <= 11'd0;
             fpos_q   <= 1'b0;
             fneg_q   <= 1'b0;
             psense_q <= 1'b0;
@@ -132,7 +133,7 @@ module pga_ctrl (
             psense_q <= state_d == OFFSET_SENSE || state_d == P_SENSE || state_d == N_SENSE;
             pout_q   <= state_d == OFFSET_OUT || state_d == P_OUT || state_d == N_OUT;
             strobe_q <= state_d != IDLE && state_d != DONE
-                        && count_d == length_of(state_d, code_d, hold) - 10'd1;
+                        && count_d == length_of(state_d, code_d, hold) - 11'd1;
             done_q   <= state_d == DONE;
         end
     end

@@ -1,0 +1,625 @@
+==================================
+Gatva PGA: programmable-gain amplifier
+==================================
+
+IHP SG13G2, 1.2 V, hard IP in front of a 10-bit SAR ADC.
+
+1. Description
+==============
+
+The Gatva PGA is a fully differential amplifier with gains of 0, 6, 12, 18 and
+24 dB for a SAR ADC whose full scale is 1 V differential. Each side has an rppd
+ladder from its signal input to the opposite output, and one tap of each ladder is
+switched to an OTA input. The tap switches carry no signal current, so the gain is
+a resistor ratio. The OTA has three stages with embedded compensation: Cc2 and Rc
+across the second stage, and Cc1 from the first stage into the third stage's cascode
+source, so no capacitor loads the outputs. A continuous-time common-mode loop of
+differential-difference pairs holds the outputs at vcm. While the ADC converts and
+its sampling switch is open, a keeper closes 2 pF onto each output, so the loop
+always sees the load that it is compensated for. A transmission-gate test bus lets
+a production tester force a voltage pair onto the ladder inputs and read the sensed
+inputs or the outputs at two pads, stepped by the controller pga_ctrl. A
+real-number model of the whole PGA is delivered for chip-level simulation.
+
+::
+
+   inp o--+--[ ladder P: rppd ]-----------------------------+--o outn
+          |        | taps 0..24 dB (gates at the OTA input) |
+          |        +---------> vip +--------------------+   |
+          |                        | OTA  1 -> 2 -> 3   |---+---[keeper 2 pF]
+          |                        | Cc2+Rc, Cc1->casc  |---+---[keeper 2 pF]
+          |        +---------> vin +--------------------+   |      ^ adc_samp low
+          |        | taps               |          |        |
+   inn o--+--[ ladder N: rppd ]---------|----------|--------+--o outp
+          |                        pga_bias    pga_cmfb (DDA) <-- vcm
+          |                        (iref 5 uA)
+    pga_testbus: force_p/force_n -> ladder inputs, sense -> tp_p/tp_n, outputs -> tp_p/tp_n
+    pga_ctrl: gain decode, test sequencer, one-hot taps, bus controls
+
+The figures in this datasheet come from the runs named beside them. Each says
+whether it comes from the extracted layout (pga_ota and pga_cmfb simulated from
+their extraction, the other blocks as schematics with wire estimates), from the
+schematic, or from the model.
+
+2. Pins
+=======
+
+The analog top level is the subcircuit ``pga`` in ``circuits/pga.spice``, and the
+controller is the module ``pga_ctrl`` in ``rtl/pga_ctrl.sv``. The pins a chip
+connects are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, analog and controller
+   * - inp, inn
+     - analog in
+     - signal inputs, the ladder ends, left open in test mode
+   * - outp, outn
+     - analog out
+     - to the ADC, 2 pF sampling capacitor per side
+   * - vcm
+     - analog in
+     - output common-mode reference, 0.6 V
+   * - iref
+     - analog in
+     - 5 uA reference current sunk into the bias generator
+   * - adc_samp
+     - digital in
+     - high while the ADC's sampling switch is closed
+   * - force_p, force_n
+     - analog in
+     - tester voltage pair
+   * - tp_p, tp_n
+     - analog out
+     - test pads, the sensed ladder inputs or the outputs, each behind about 32
+       kohm
+   * - clk
+     - digital in
+     - tester clock, 10 MHz, needed in test mode only
+   * - rst_n
+     - digital in
+     - asynchronous reset of the sequencer, active low
+   * - test_en
+     - digital in
+     - test mode when high
+   * - gain[2:0]
+     - digital in
+     - gain code in normal mode
+   * - hold[7:0]
+     - digital in
+     - base length of a test state in clocks, 0 meaning 256
+   * - strobe, done
+     - digital out
+     - tester read strobe and end of the test sequence
+
+The controller's outputs (sel[4:0], fpos, fneg, fcom, psense, pout, strobe and done)
+enter the analog top level on its ctl_* pins, which drive the blocks through
+sg13g2_buf_2 cells.
+
+3. Gain codes and normal mode
+=============================
+
+In normal mode (test_en low) the gain decode is combinational, so the gain follows
+gain[2:0] with the clock stopped. The tap drivers open the old tap before they close
+the new one, 1.6 to 5.1 ns apart over the corners (design note 8). Codes 5 to 7
+select 24 dB. The table below gives each code's tap, input resistance and settling.
+The tap position and the input resistance come from the model bench's ladder run at
+tt (``signoff sim signoff/pga.toml model --corner tt``, schematic ladder), the input
+resistance being the tap's share of the ladder, R_in = x R_ladder with R_ladder =
+120.2 kohm per side. The settling times are those of the model
+(``make model-settling``, typical-corner parameters), for a step that takes the
+output from -0.5 to +0.5 V differential with the ADC tracking.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Gain (dB)
+     - Tap position x
+     - Input resistance per side (kohm)
+     - 0.1% settling, model (ns)
+   * - 0
+     - 0
+     - 0.49998
+     - 60.1
+     - 565
+   * - 1
+     - 6
+     - 0.33386
+     - 40.1
+     - 513
+   * - 2
+     - 12
+     - 0.20077
+     - 24.1
+     - 843
+   * - 3
+     - 18
+     - 0.11182
+     - 13.4
+     - 1115
+   * - 4
+     - 24
+     - 0.05935
+     - 7.1
+     - 1557
+
+Only the 0 dB step is specified, and only there is the model held against the
+transistors (section 7). The higher codes settle more slowly because the loop's
+crossover falls with the feedback factor.
+
+A change of code with the input held at 25 mV settles to 0.1% of the output change
+in 1535 ns from 0 to 24 dB and in 461 ns from 24 to 0 dB. After an input at twice
+full scale at 24 dB, which drives the outputs to the model's supply limit, the
+outputs return within 1 mV of their final value 1.68 us after the input returns to
+zero. Both come from ``make model-settling``. The model holds its internal states
+while the output is at its limit, and the transistors' recovery was not simulated,
+so the recovery figure is an estimate.
+
+4. Keeper and ADC timing
+========================
+
+adc_samp must be high while the ADC's sampling switch is closed and must fall no
+later than that switch opens. The keeper then closes its 2 pF onto each output a
+short delay later, so it never moves the sample being taken, and it opens again as
+adc_samp rises. The keeper holds the output of the previous conversion, so each
+conversion starts with a charge-sharing kick, which the loop removes before the next
+track phase. The table below gives the keeper's timing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Run
+   * - Delay from adc_samp falling to the keeper closing (both at vdd/2)
+     - 1.95 ns at ff_cold, 6.06 ns at ss_hot
+     - keeper alone in the model bench, every corner (schematic); the settle bench
+       gives 1.95 ns at ff_cold on the whole circuit (extracted layout)
+   * - Keeper switch resistance at 0.6 V
+     - 0.18 kohm at ff_hot to 4.1 kohm at ss_cold
+     - model bench, every corner (schematic)
+   * - Kick from the opposite full-scale output, back within 1 mV
+     - 573 ns worst, at ff_hot
+     - settle bench, row settle_kick (extracted layout)
+   * - ADC capacitors reconnected holding the opposite full scale, back within
+       1 mV
+     - 581 ns worst, at ss_hot
+     - settle bench, row settle_reconnect (extracted layout)
+
+A conversion of 1 us or more leaves the kick settled before the next track phase.
+The keeper draws leakage only.
+
+5. Test mode
+============
+
+With test_en high the controller runs one sequence from reset and the tester reads
+the pads at each strobe. Offset is read with both ladder inputs on force_n at code
+4. Each gain is read as output change over sensed input change between the two
+polarities of the forced pair, which cancels offset, force-gate drop and the pad
+divider. The states are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - Ladder inputs
+     - Pads show
+     - Length (clocks)
+   * - IDLE
+     - 4
+     - both on force_n
+     - nothing (open)
+     - 1
+   * - OFFSET_OUT
+     - 4
+     - both on force_n
+     - outputs
+     - 4 hold
+   * - OFFSET_SENSE
+     - 4
+     - both on force_n
+     - sensed ladder inputs
+     - 4 hold
+   * - P_SENSE
+     - k
+     - force_p on inp, force_n on inn
+     - sensed ladder inputs
+     - hold x 2^floor(k/2)
+   * - P_OUT
+     - k
+     - force_p on inp, force_n on inn
+     - outputs
+     - hold x 2^floor(k/2)
+   * - N_SENSE
+     - k
+     - force_n on inp, force_p on inn
+     - sensed ladder inputs
+     - hold x 2^floor(k/2)
+   * - N_OUT
+     - k
+     - force_n on inp, force_p on inn
+     - outputs
+     - hold x 2^floor(k/2)
+   * - DONE
+     - 4
+     - both on force_n
+     - nothing (open)
+     - until reset or test_en low
+
+The four P and N states run for each code k from 0 to 4. In the first clock of
+P_SENSE and N_SENSE the ladder inputs stay on force_n while the code and polarity
+change. strobe is high in the last clock of every state except IDLE and DONE, and
+the tester reads tp_p - tp_n there. hold = 0 stands for 256. A whole sequence lasts
+1 + 48 hold clocks after reset, 153.7 us at hold = 32, which is the hold that the
+sign-off benches use (design note 24). hold must be 2 or more for a measurement,
+since with hold = 1 the whole SENSE state is the first-clock gap, and it must stay
+constant through a sequence, since the controller reads it in every clock.
+
+Gain and offset are computed by the tester as follows, with V the reading at the
+strobe of the named state:
+
+::
+
+   G_k    = (V(P_OUT) - V(N_OUT)) / (V(P_SENSE) - V(N_SENSE))     at code k
+   offset = V(OFFSET_OUT) / G_4 - V(OFFSET_SENSE)
+
+Lowering test_en clears the sequencer at once, with the clock running or stopped,
+and the PGA returns to normal mode. test_en and rst_n clear the sequencer
+asynchronously and are released into the clock domain without a synchronizer, so
+the tester must change them away from a rising clock edge. The flow times that
+release as recovery and removal against a 20 ns input delay (section 8).
+
+6. Electrical characteristics
+=============================
+
+The rows hold at 1.08 to 1.32 V, -40 to 85 C and 2 pF per output, over the corners
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.20
+     - 27
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08
+     - -40
+     - worst case
+   * - ss_hot
+     - slow
+     - 1.08
+     - 85
+     - worst case
+   * - ff_cold
+     - fast
+     - 1.32
+     - -40
+     - best case
+   * - ff_hot
+     - fast
+     - 1.32
+     - 85
+     - best case
+
+The table below gives every row of the sign-off configuration with its limit, its
+figure at tt and the worst figure over the corners. It is written by
+``doc/tables.py`` from the sign-off run named in its first line. The gain and
+offset rows are the 3-sigma band of the fixed-seed mismatch samples about their
+mean (30 samples at tt, 12 at each other corner).
+
+.. electrical table start
+
+.. electrical table end
+
+The further characteristics below are not rows of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Run
+   * - Differential output swing at 0 dB, to where the incremental gain has
+       fallen 1% below its value near zero, either polarity
+     - 0.73 V at tt, 0.55 V at ss_hot (least), 0.83 V at ff_cold; each output
+       then spans 0.32 to 0.87 V at ss_hot and 0.24 to 0.97 V at tt
+     - ``make datasheet-runs`` (``signoff sim doc/datasheet.toml swing current``
+       at the five corners, extracted layout), a 16 us ramp from zero to 1.6 V
+       at the input
+   * - Supply current, output at common mode, iref excluded
+     - 95.8 uA at tt, 87.0 at ss_cold, 94.8 at ss_hot, 96.6 at ff_cold, 103.1 at
+       ff_hot
+     - same run, with the ADC tracking and converting (the two differ by under
+       0.01 uA)
+   * - 0 dB crossover, phase and gain margin at tt, ADC tracking
+     - 4.67 MHz, 61.3 degrees, 40.8 dB
+     - ``signoff sim signoff/pga.toml loop --corner tt`` (extracted layout)
+   * - The same, ADC converting with the keeper closed
+     - 4.65 MHz, 59.7 degrees, 39.2 dB
+     - same run
+   * - Input-referred noise at 24 dB at tt, 1 kHz to 1 MHz
+     - 29.0 uVrms, 24 nV/rtHz at its lowest near 300 kHz
+     - ``signoff sim signoff/pga.toml noise --corner tt`` (extracted layout)
+
+The specification sets the supply current at typical, 1.2 V and 27 C. At ff_hot the
+PGA draws 103.1 uA.
+
+The main curves are shown below. ``make plot-runs`` makes the runs, all at tt and
+with the extracted layout: ``signoff sim signoff/pga.toml`` with the benches model
+(the step, transistors and model), loop, noise, and testmode with 12 mismatch
+samples. ``make plots`` then draws the pictures (``doc/plots.py``). The pictures
+in this revision come from those runs on 2026-12-25, between 09:25 and 09:51 UTC.
+The mismatch picture holds 12 samples, fewer than the 30 that the offset row takes
+at tt.
+
+.. image:: plot_step.png
+
+.. image:: plot_loop.png
+
+.. image:: plot_noise.png
+
+.. image:: plot_gain_mismatch.png
+
+7. Real-number model
+====================
+
+``model/pga_model.sv`` models the whole PGA for chip-level simulation in Icarus or
+any simulator with real variables. Its ports are those of the analog top level,
+with the controller's outputs as logic inputs and every analog pin as a real value.
+It computes, with a fixed time step of 0.1 ns by default:
+
+- the ladder's ratio at each code and its end-to-end resistance, with the force
+  gates' drop in test mode
+- the OTA's loop gain as T0 (1 + s/wz)(1 + s/wz2) / ((1 + s/wp1)(1 + s/wo)(1 +
+  s/wp3)(1 + s/wp4)), with the dominant pole wp1, the Rc zero wz, and the output
+  pole wo = 1/(R_out (C_out + C_load)) set by the load that is switched on the
+  output (the ADC's 2 pF while adc_samp is high, the keeper's capacitor through its
+  switch after its delay, and each pad's tester load in the OUT states)
+- slewing from the first-stage tail current, through tanh(gm1 v / I_tail)
+- the input offset and the output common mode
+- the pad paths with the tester's 10 pF and 10 Mohm
+
+Its parameters are not typed in. The model bench (``python3 -m measure.model``)
+simulates the blocks at each corner for them: an operating point with the input
+pair's gm and current, two loop-gain sweeps of the OTA with the ladder as load, one
+with the ADC's 2 pF and one with the keeper's capacitor added, which separate the
+output pole from the load, and short runs of the ladder, keeper and test bus alone.
+It fits the loop gain, writes the parameters as an include file, runs the 0 dB step
+of the settle bench on the transistors and on the model, and prints both settling
+times. ``make model-params`` writes the typical corner's file into
+``model/tt/pga_model_params.svh``, which the controller's bench and chip-level
+simulation use. The table below gives the model bench's figures at the five corners
+(``signoff sim signoff/pga.toml model``, the OTA and common-mode loop simulated from
+their extracted layout). The crossover and margin are those of the model's fitted
+loop gain with the ADC tracking.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (ns)
+     - Model (ns)
+     - Difference (%)
+     - DC gain (dB)
+     - Dominant pole (Hz)
+     - Rc zero (MHz)
+     - Crossover (MHz)
+     - Margin (deg)
+     - Tail current (uA)
+   * - tt
+     - 527
+     - 566
+     - 7.3
+     - 91.1
+     - 654
+     - 1.71
+     - 4.73
+     - 60.3
+     - 19.7
+   * - ss_cold
+     - 474
+     - 523
+     - 10.3
+     - 95.7
+     - 460
+     - 2.11
+     - 4.93
+     - 76.4
+     - 18.5
+   * - ss_hot
+     - 646
+     - 668
+     - 3.5
+     - 85.3
+     - 854
+     - 1.46
+     - 3.63
+     - 67.0
+     - 19.5
+   * - ff_cold
+     - 478
+     - 489
+     - 2.2
+     - 94.1
+     - 706
+     - 1.97
+     - 6.75
+     - 54.5
+     - 19.8
+   * - ff_hot
+     - 578
+     - 596
+     - 3.1
+     - 84.5
+     - 1143
+     - 2.29
+     - 5.36
+     - 59.7
+     - 20.6
+
+The model is slower than the transistors in the first 100 ns of the step, where it
+slews about 10% later, and its settling errors are all on the long side. Codes 1 to
+4, the keeper's kick and the test-mode states are modelled from the same parameters
+but were not compared with the transistors.
+
+Three records too long for sign-off run on the model as make targets, with
+typical-corner parameters. Their results are below.
+
+The first record sweeps the output in 10 mV steps outward from zero to 1.3 V
+differential at each code (``make model-linearity``). The gain error at small
+signal is -0.0002, -0.0009, -0.0019, -0.0026 and -0.0045 dB at codes 0 to 4, the
+finite loop gain's share, and the integral nonlinearity over the 1 V full scale is
+below 2e-6 LSB. The model is linear up to its limit at the supply, so this record
+shows only the gain error; the transistors' swing is in section 6.
+
+The second record is a 10 kHz sine of 1 V peak to peak at the output at 0 dB, 32
+periods (``make model-spectrum``). Its THD is -170 dB, set by the first stage's tanh
+characteristic alone, because the model carries no other nonlinearity. The
+transistors' THD at the same level is the stretch row thd (section 6).
+
+The third record runs conversions at 500 kS/s, 1.2 us of track and 0.8 us of
+convert, with a 1 kHz full-scale sine and then full-scale steps at every code
+(``make model-conversion``). The table below gives the worst error at the sampling
+instant against the nominal gain, in LSB of 1 V/1024.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Sine (LSB)
+     - Steps (LSB)
+     - Kick left at the end of convert (LSB)
+   * - 0
+     - 0.08
+     - 0.01
+     - 0.004
+   * - 1
+     - 0.10
+     - 0.05
+     - 0.017
+   * - 2
+     - 0.17
+     - 0.10
+     - 1.1
+   * - 3
+     - 0.26
+     - 0.23
+     - 17
+   * - 4
+     - 0.49
+     - 9.1
+     - 20
+
+At 24 dB a full-scale step needs about 1.6 us of track (section 3), so a 1.2 us
+track phase leaves 9.1 LSB. The keeper's kick at the start of convert is about 890
+LSB, the share of the held charge, and has decayed below 0.02 LSB by the end of
+convert at codes 0 and 1, but not at codes 2 to 4. It is removed in the next track
+phase with the step's own settling. These records were run before the model's
+states were held at the output limit (design note 37), which none of them reaches.
+
+8. Controller
+=============
+
+``pga_ctrl`` is one synthesisable module. Its self-checking bench
+(``tb/pga_ctrl_tb.sv``) drives the model with it and checks every state, strobe and
+pad reading at holds 1, 2, 3, 32 and 0, the gains and offset against the model's own
+values, normal mode with the clock stopped at every code 0 to 7, test_en dropped in
+the middle of a sequence and reset asserted in every state. A reset test
+(``tb/pga_ctrl_reset_tb.sv``) counts unknown output bits after reset. The table
+below gives the results of ``signoff sim signoff/pga.toml seq`` and
+``signoff sim signoff/pga.toml flow``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Figure
+   * - Failed checks of the bench, of 136417
+     - 0
+   * - Output bits unknown after reset
+     - 0
+   * - Violations after detailed routing
+     - 0
+   * - Worst setup slack, slow corner (1.08 V, 125 C), 5% derate
+     - 58.47 ns
+   * - Worst hold slack, slow corner, 5% derate
+     - 0.35 ns
+   * - Worst setup slack, fast corner (1.32 V, -40 C), 5% derate
+     - 59.24 ns
+   * - Worst hold slack, fast corner, 5% derate
+     - 0.12 ns
+
+The flow is the stock OpenROAD flow for ihp-sg13g2 (``flow/config.mk``), with a
+core of about 101 by 102 um, the clock at 100 ns and inputs and outputs 20 ns from
+the clock edge (``flow/pga_ctrl.sdc``). ``flow/run.py`` times the routed design one
+corner at a time.
+
+9. Layout
+=========
+
+pga_ota and pga_cmfb are drawn by ``layout/pga_core.py`` from the kit's PCells and
+signed off with zero DRC errors and an LVS match (``signoff/pga_core.toml``). The
+input pair is common-centroid with dummies, Cc1 and Cc2 are cap_cmim arrays, and
+substrate ties lie within 20 um of every N+ area. The other blocks are not drawn
+yet and are simulated with wire estimates. The picture below is made by
+``make layout-image``.
+
+.. image:: pga_core_layout.png
+
+10. Open items
+==============
+
+The items below stand on the pending list (``signoff/pending``) with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Item
+     - Figure and reason
+   * - crossover_spread
+     - Crossover spans 3.56 to 6.72 MHz over the corners, 1.9:1 against the
+       plan's 1.5:1 (loop bench, extracted layout). The crossover row itself is
+       met.
+   * - input_node_budget
+     - The OTA input node holds about 300 fF against the plan's 250 fF (poles
+       bench, stretch row input_node_plan). The margin rows are met with it.
+   * - rc_zero_target
+     - The Rc zero from the operating point falls to about 1.35 MHz at ss_hot and
+       ff_hot against the plan's 1.5 to 2.5 MHz (poles bench, stretch row
+       rc_zero_plan). slow_residue and pole_residue are met.
+   * - crossing_dc_gain
+     - 76.6 dB at slow MOS with best-case passives, 85 C and 1.08 V, and 79.7 dB
+       at fast MOS, 85 C and 1.08 V, against 80 dB (``make crossings``, extracted
+       layout). The five sign-off corners hold 84.5 dB or more.
+   * - crossing_crossover
+     - 3.05 MHz at slow MOS with best-case passives, 85 C and 1.08 V, against
+       3.5 MHz.
+   * - crossing_pm_force_24db
+     - 56.9 and 58.2 degrees at the two 85 C, 1.08 V crossings against 60.
+   * - crossing_cm_error
+     - 10.5 mV at slow MOS, -40 C and 1.32 V against 10 mV.
+   * - crossing_slow_residue
+     - 0.125% and 0.054% at the two 85 C, 1.08 V crossings against 0.05%.
+   * - cmsweep_operating_point
+     - At tt the common-mode sweep's first point reaches its operating point
+       only through ngspice's transient fallback (design note 31).
+
+The crossings lie outside the five sign-off corners, where every row is met.

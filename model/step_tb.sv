@@ -1,0 +1,72 @@
+// ============================================================================
+// step_tb.sv  -  0 dB full-scale step of the model
+// ============================================================================
+
+`timescale 1ns / 1ps
+`include "pga_model_params.svh"
+
+module step_tb;
+
+    // ---- stimulus as in the transistor step -------------------------------------
+    // 1 V differential step at 1.5 us with a 1 ns edge, ADC tracking from 1 us
+    localparam real T_STEP_NS = 1500.0;
+    localparam real T_SAMP_NS = 1000.0;
+    localparam real T_END_NS  = 4000.0;
+    localparam real T_SAVE_NS = 1400.0;
+    localparam real SAVE_NS   = 0.5;
+
+    real  vdd, inp, inn, vcm, force_p, force_n;
+    real  outp, outn, tp_p, tp_n;
+    logic adc_samp;
+    logic [4:0] sel;
+    string file_name;
+    integer file;
+
+    pga_model #(`PGA_MODEL_PARAMS) dut (
+        .vdd(vdd), .inp(inp), .inn(inn), .vcm(vcm),
+        .force_p(force_p), .force_n(force_n),
+        .adc_samp(adc_samp), .sel(sel),
+        .fpos(1'b0), .fneg(1'b0), .fcom(1'b0), .psense(1'b0), .pout(1'b0),
+        .outp(outp), .outn(outn), .tp_p(tp_p), .tp_n(tp_n)
+    );
+
+    initial begin
+        vdd      = `PGA_MODEL_VDD;
+        vcm      = 0.6;
+        force_p  = 0.6;
+        force_n  = 0.6;
+        inp      = 0.35;
+        inn      = 0.85;
+        adc_samp = 1'b0;
+        sel      = 5'b00001;
+    end
+
+    // input edge
+    initial begin
+        #(T_SAMP_NS) adc_samp = 1'b1;
+        #(T_STEP_NS - T_SAMP_NS);
+        repeat (10) begin
+            #0.1;
+            inp = inp + 0.05;
+            inn = inn - 0.05;
+        end
+    end
+
+    // output difference
+    initial begin
+        if (!$value$plusargs("out=%s", file_name))
+            $fatal(1, "step_tb: no +out=FILE");
+        file = $fopen(file_name, "w");
+        if (file == 0)
+            $fatal(1, "step_tb: cannot write %s", file_name);
+        $fdisplay(file, "time v");
+        #(T_SAVE_NS);
+        while ($realtime < T_END_NS) begin
+            $fdisplay(file, "%.6e %.9e", $realtime * 1e-9, outp - outn);
+            #(SAVE_NS);
+        end
+        $fclose(file);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------
+# test_doc_tables.py  Tests of the datasheet's results tables
+# ----------------------------------------------------------------------
+import importlib.util
+import json
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("tables", ROOT / "doc" / "tables.py")
+tables = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(tables)
+
+ROWS = [{"name": "settling", "figure": "settle.settle_ns", "max": 1000, "unit": "ns"},
+        {"name": "dc_gain", "figure": "openloop.gain_db", "min": 80, "unit": "dB"},
+        {"name": "thd", "figure": "thd.thd_db", "max": -60, "unit": "dB",
+         "stretch": True},
+        {"name": "model_settling", "figure": "model.err", "max": 15, "unit": "%"}]
+VALUES = [{"row": "settling", "where": "tt", "value": "525.9"},
+          {"row": "settling", "where": "ss_hot", "value": "642.9"},
+          {"row": "dc_gain", "where": "ss_cold", "value": "95.7"},
+          {"row": "dc_gain", "where": "tt", "value": "91.05"},
+          {"row": "thd", "where": "tt", "value": "-95.28"}]
+ITEMS = {"settling": {"status": "pass",
+                      "text": "642.9 ns (at most 1000) at ss_hot; 5 values"},
+         "dc_gain": {"status": "pass",
+                     "text": "84.48 dB (at least 80) at ff_hot; 5 values"},
+         "thd": {"status": "pass", "text": "-95.28 dB (at most -60) at tt"},
+         "model_settling": {"status": "fail",
+                            "text": "not measured: 1 of 5 runs gave no value"}}
+
+
+def test_known_rows():
+    table = tables.entries(ROWS, VALUES, ITEMS, {"pga:spec:model_settling"}, "pga")
+    assert table[0] == ("settling", "1000 ns or less", "525.9", "642.9 at ss_hot", "met")
+    assert table[1] == ("dc_gain", "80 dB or more", "91.05", "84.48 at ff_hot", "met")
+    assert table[2][4] == "stretch, met"
+    assert table[3][3:] == ("not measured", "pending")
+
+
+def test_a_failed_row_off_the_list_reads_failed():
+    table = tables.entries(ROWS, VALUES, ITEMS, set(), "pga")
+    assert table[3][4] == "failed"
+
+
+def test_missing_item_or_report_fails(tmp_path):
+    items = dict(ITEMS)
+    del items["dc_gain"]
+    with pytest.raises(tables.TableError):
+        tables.entries(ROWS, VALUES, items, set(), "pga")
+    with pytest.raises(tables.TableError):
+        tables.load_report(tmp_path / "none.json")
+    garbled = tmp_path / "report.json"
+    garbled.write_text(json.dumps({"checks": {}}))
+    with pytest.raises(tables.TableError):
+        tables.load_report(garbled)
+
+
+def test_replace_needs_both_marks(tmp_path):
+    page = tmp_path / "page.rst"
+    page.write_text("a\n.. electrical table start\nold\n.. electrical table end\nb\n")
+    tables.replace(page, tables.RST_MARKS, "new")
+    text = page.read_text()
+    assert "new" in text and "old" not in text and text.endswith("b\n")
+    page.write_text("no marks\n")
+    with pytest.raises(tables.TableError):
+        tables.replace(page, tables.RST_MARKS, "new")

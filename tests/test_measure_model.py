@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------
+# test_measure_model.py  Tests of the model parameters and comparison
+# ----------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import data, model, poles  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+EXTRACTED = CASES / "poles_extracted.spice"
+C_KEEP = 2e-12
+
+# loop gain of the typical corner, in round numbers
+TRUE = {"T0": 1.8e4, "F_P1": 650.0, "F_Z": 1.7e6, "F_P3": 14e6,
+        "R_OUT": 100e3, "C_OUT": 0.25e-12, "F_Z2": 60e6, "F_P4": 200e6}
+
+
+def sweep(start=1.0, stop=200e6, per_decade=20):
+    count = round(per_decade * math.log10(stop / start)) + 1
+    return np.logspace(math.log10(start), math.log10(stop), count)
+
+
+def loads(fit=TRUE):
+    freq = sweep()
+    return [(freq, model.loop_gain(freq, fit, model.C_ADC), model.C_ADC),
+            (freq, model.loop_gain(freq, fit, model.C_ADC + C_KEEP),
+             model.C_ADC + C_KEEP)]
+
+
+def exponential_step(path, tau, t_step=model.T_STEP, end=4e-6, size=1.0):
+    time = np.arange(1.4e-6, end, 0.5e-9)
+    v = np.where(time < t_step, -size / 2,
+                 size / 2 - size * np.exp(-(time - t_step) / tau))
+    lines = ["time v"] + [f"{t:.6e} {x:.9e}" for t, x in zip(time, v)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------
+# Loop gain fit
+# ----------------------------------------------------------------------
+
+def test_fit_recovers_the_loop():
+    fit, rms = model.fit_loop(loads())
+    assert rms < 0.01
+    for name in ("T0", "F_P1", "F_Z", "F_P3", "R_OUT"):
+        assert fit[name] == pytest.approx(TRUE[name], rel=0.03), name
+    assert fit["C_OUT"] == pytest.approx(TRUE["C_OUT"], abs=0.03e-12)
+
+
+def test_fit_tells_the_output_pole_from_the_load():
+    # half the output resistance moves the output pole by 2 at both loads
+    fit, _ = model.fit_loop(loads(dict(TRUE, R_OUT=50e3, T0=9e3)))
+    assert fit["R_OUT"] == pytest.approx(50e3, rel=0.05)
+    assert fit["T0"] == pytest.approx(9e3, rel=0.02)
+
+
+def test_fit_orders_the_zeros():
+    fit, _ = model.fit_loop(loads())
+    assert fit["F_Z"] < fit["F_Z2"]
+    assert fit["F_P3"] < fit["F_P4"]
+
+
+def test_fit_refuses_a_garbled_sweep():
+    freq, response, c_load = loads()[0]
+    with pytest.raises(data.MeasureError):
+        model.fit_loop([(freq[::-1], response, c_load)])
+    with pytest.raises(data.MeasureError):
+        model.fit_loop([(freq, np.where(freq > 1e6, 0, response), c_load)])
+    with pytest.raises(data.MeasureError):
+        model.fit_loop([(freq, np.full(len(freq), 0.5 + 0j), c_load)])
+
+
+def test_fit_refuses_a_loop_it_cannot_follow():
+    freq, response, c_load = loads()[0]
+    # a resonance of Q = 10 at 3 MHz, which real poles cannot follow
+    s = 1j * freq / 3e6
+    ringing = response / (1 + s / 10 + s ** 2)
+    with pytest.raises(data.MeasureError, match="fit error"):
+        model.fit_loop([(freq, ringing, c_load)])
+
+
+# ----------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------
+
+def values(**changes):
+    result = {"vout_diff": 1e-3, "vout_cm": 2e-3, "tap0": 0.5, "tap1": 0.334,
+              "tap2": 0.2008, "tap3": 0.1118, "tap4": 0.0593,
+              "r_ladder": 120e3, "r_force": 600.0, "r_sense": 32e3,
+              "r_pad": 32e3, "r_keep": 520.0, "c_keep": C_KEEP,
+              "keep_delay": 3.4e-9}
+    result.update(changes)
+    return result
+
+
+def pair():
+    cells = poles.subcircuits(poles.data.read_text(str(EXTRACTED)), str(EXTRACTED))
+    return model.input_pair(poles.devices(cells, "pga_ota", str(EXTRACTED)))
+
+
+def pair_values(sides, gm_p=2.4e-4, gm_n=2.4e-4, current=2.5e-6):
+    result = {}
+    for side, gm in zip(sides, (gm_p, gm_n)):
+        for device in side:
+            result[poles.probe(device, "xota", "gm")] = gm / len(side)
+            result[poles.probe(device, "xota", "ids")] = -current
+    return result
+
+
+def test_input_pair_found_by_gate():
+    sides = pair()
+    assert len(sides) == 2
+    assert all(len(side) >= 1 for side in sides)
+    assert not {device.name for device in sides[0]} & {device.name for device in sides[1]}
+
+
+def test_parameters_known_answer():
+    sides = pair()
+    given = dict(values(), **pair_values(sides, 2.0e-4, 3.0e-4))
+    fit = dict(TRUE)
+    params = model.parameters(given, sides, "xota", fit)
+    count = sum(len(side) for side in sides)
+    assert params["A0"] == pytest.approx(TRUE["T0"] / 0.5)
+    assert params["GM1"] == pytest.approx(2.5e-4)
+    assert params["I_TAIL"] == pytest.approx(count * 2.5e-6)
+    # 1 mV at the outputs over a loop gain of 9000 at code 0
+    assert params["V_OS"] == pytest.approx(1e-3 * (1 + 0.5 * 3.6e4) / 3.6e4)
+    assert params["V_CM_ERR"] == pytest.approx(2e-3)
+    assert params["TAP_4"] == pytest.approx(0.0593)
+
+
+def test_parameters_refuse_taps_out_of_order():
+    sides = pair()
+    given = dict(values(tap2=0.1, tap3=0.2), **pair_values(sides))
+    with pytest.raises(data.MeasureError, match="taps"):
+        model.parameters(given, sides, "xota", dict(TRUE))
+    given = dict(values(tap0=1.2), **pair_values(sides))
+    with pytest.raises(data.MeasureError):
+        model.parameters(given, sides, "xota", dict(TRUE))
+
+
+def test_parameters_refuse_a_missing_figure():
+    sides = pair()
+    given = dict(values(), **pair_values(sides))
+    del given["r_keep"]
+    with pytest.raises(data.MeasureError, match="r_keep"):
+        model.parameters(given, sides, "xota", dict(TRUE))
+    given = dict(values(r_pad=-5.0), **pair_values(sides))
+    with pytest.raises(data.MeasureError):
+        model.parameters(given, sides, "xota", dict(TRUE))
+
+
+def test_params_text_lists_every_parameter():
+    params = {name: 1.0 + k for k, name in enumerate(model.PARAMETERS)}
+    text = model.params_text(params, 1.08, "a test")
+    assert "`define PGA_MODEL_VDD 1.08" in text
+    for name in model.PARAMETERS:
+        assert f".{name}" in text
+    assert text.count("\\\n") == len(model.PARAMETERS)
+    del params["F_Z2"]
+    with pytest.raises(data.MeasureError, match="F_Z2"):
+        model.params_text(params, 1.2, "a test")
+
+
+# ----------------------------------------------------------------------
+# Settling comparison
+# ----------------------------------------------------------------------
+
+def test_settling_of_an_exponential(tmp_path):
+    path = tmp_path / "step.dat"
+    exponential_step(path, 60e-9)
+    settle_ns, _ = model.settling_ns(str(path))
+    assert settle_ns == pytest.approx(60 * math.log(1000), rel=0.01)
+
+
+def test_settling_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(data.MeasureError):
+        model.settling_ns(str(tmp_path / "none.dat"))
+    path = tmp_path / "bad.dat"
+    path.write_text("time v\n1e-6 x\n")
+    with pytest.raises(data.MeasureError):
+        model.settling_ns(str(path))
+
+
+def test_error_in_both_orders():
+    assert model.error_pct(600.0, 500.0) == pytest.approx(20.0)
+    assert model.error_pct(500.0, 600.0) == pytest.approx(100 / 6)
+    with pytest.raises(data.MeasureError):
+        model.error_pct(500.0, 0.0)
+    with pytest.raises(data.MeasureError):
+        model.error_pct(-1.0, 500.0)
+
+
+def test_crossover_of_an_integrator():
+    # one pole far below crossover: T = T0 f_p1 / (j f), so f_c = T0 f_p1
+    fit = {"T0": 1e4, "F_P1": 500.0, "F_Z": 1e12, "F_P3": 1e12,
+           "R_OUT": 1e3, "C_OUT": 0.0, "F_Z2": 1e12, "F_P4": 1e12}
+    f_c, margin = model.crossover(fit, 1e-15)
+    assert f_c == pytest.approx(5e6, rel=0.01)
+    assert margin == pytest.approx(90, abs=0.5)
+
+
+def test_crossover_margin_falls_with_a_pole_at_crossover():
+    fit = {"T0": 1e4, "F_P1": 500.0, "F_Z": 1e12, "F_P3": 5e6,
+           "R_OUT": 1e3, "C_OUT": 0.0, "F_Z2": 1e12, "F_P4": 1e12}
+    f_c, margin = model.crossover(fit, 1e-15)
+    # |T| = 1 where (f/5e6) sqrt(1 + (f/5e6)^2) = 1
+    assert f_c == pytest.approx(5e6 * math.sqrt((math.sqrt(5) - 1) / 2), rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.786)), abs=0.5)
+
+
+def test_crossover_refuses_a_loop_that_never_crosses():
+    fit = {"T0": 0.5, "F_P1": 500.0, "F_Z": 1e12, "F_P3": 1e12,
+           "R_OUT": 1e3, "C_OUT": 0.0, "F_Z2": 1e12, "F_P4": 1e12}
+    with pytest.raises(data.MeasureError):
+        model.crossover(fit, 1e-15)

@@ -10,7 +10,9 @@ sampling switch is open, a keeper holds 2 pF on each output, so the loop always
 sees the load that it is compensated for. A production tester can force a voltage
 pair onto the ladder inputs, sense those nodes and read offset and every gain step
 through two pads, sequenced by a small SystemVerilog controller. The OTA and the
-common-mode loop are drawn and signed off extracted.
+common-mode loop are drawn and signed off extracted. A real-number SystemVerilog
+model of the whole PGA, with its parameters taken from block simulations at each
+corner, serves chip-level simulation. The datasheet is `doc/datasheet.rst`.
 
 ```
  inp o--+--[ ladder P: rppd ]-----------------------------+--o outn
@@ -44,6 +46,8 @@ the run judged over the five corners. Rows marked pending are listed in
 signed off `signoff/pga_core.toml` with zero DRC errors, an LVS match of both drawn
 cells and 1030 fF of extracted wiring in pga_ota and 306 fF in pga_cmfb, and both
 planted faults (ladder_segment_short and layout_tie_dropped) were caught.
+
+<!-- results table start -->
 
 | Row | Limit | Typical | Worst of the run | Status |
 |---|---|---|---|---|
@@ -104,6 +108,8 @@ planted faults (ladder_segment_short and layout_tie_dropped) were caught.
 | lu_b | 0 or less | 0 | 0 at tt | met |
 | wide_space | 0 or less | 0 | 0 at tt | met |
 
+<!-- results table end -->
+
 The drawn core is shown below (`make layout-image`).
 
 ![Drawn OTA core](doc/pga_core_layout.png)
@@ -116,6 +122,12 @@ Each command does all of its set-up on a fresh machine of this kind.
 |---|---|
 | Main job: the whole circuit at typical, printing settling and the five gains | `make main` |
 | Drawn core: GDS of pga_ota and pga_cmfb under `build/layout/` | `make layout` |
+| Controller's self-checking bench around the model and its reset test | `make seq` |
+| Controller through the stock OpenROAD flow, route violations and slack at both corners | `make flow` |
+| Model parameters at typical into `model/tt/pga_model_params.svh` | `make model-params` |
+| Model records: settling at each code, code change and overload | `make model-settling` |
+| Model records: linearity, 10 kHz spectrum, track and convert sequence | `make model-records` |
+| Datasheet plots from the named runs | `make plots` |
 | Shortest bench of each block at the corner crossings, written into the design notes | `make crossings` |
 | Tests: builds everything, runs the measurement tests and every sign-off configuration | `bash .ci/run` |
 
@@ -135,8 +147,9 @@ runs every bench of `signoff/pga.toml` at the corners and mismatch samples of th
 locked limits in `signoff/pga.limits.toml`, and `signoff/pga_core.toml` checks the
 drawn core for DRC, LVS and extraction with one row on each drawn block. Its last
 line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list, which is the state of this revision, since the
-model, the sequencer bench and the controller's flow are not built yet.
+failing item is on the pending list, which is the state of this revision: five
+rows miss at the corner crossings outside the sign-off corners, and three targets
+of the plan are not met (section 10 of the datasheet).
 
 The project also needs ngspice 45 with its Icarus bridge (`ivlng`), Icarus
 Verilog 13, Python 3, KLayout's Python module (in `$PYTHON_EXE`), Magic and netgen
@@ -157,11 +170,18 @@ The files of the design are listed below.
 | `circuits/pga_keeper.spice` | 2 pF per output behind transmission gates, delayed close on adc_samp |
 | `circuits/pga.spice` | top level, control buffers (sg13g2_buf_2) and wire estimates between blocks |
 | `rtl/pga_ctrl.sv` | gain decode and test sequencer |
+| `tb/` | the controller's self-checking bench around the model, and its reset test |
+| `flow/` | ORFS configuration, constraints and script of the controller's flow |
+| `model/pga_model.sv` | real-number model of the whole PGA |
+| `model/tt/pga_model_params.svh` | typical-corner model parameters, written by `make model-params` |
+| `model/step_tb.sv`, `model/records/` | model benches of the model bench and of the long records |
 | `layout/pga_core.py` | klayout.db script drawing pga_ota and pga_cmfb from the kit's PCells |
 | `layout/rules.py` | the project's own check of LU.b and the wide-metal spacing rules |
 | `benches/` | ngspice testbenches, one per row group |
 | `measure/` | measurement commands run after the benches, tested in `tests/` |
 | `crossings/` | configuration and script of `make crossings` |
+| `doc/datasheet.rst` | datasheet, with its plots `doc/plot_*.png` from `doc/plots.py` and its tables from `doc/tables.py` |
+| `doc/datasheet.toml` | runs for the datasheet beyond the sign-off rows, taken with `signoff sim` |
 | `doc/design_review.rst` | review findings and the run that covers each |
 | `doc/design_notes.rst` | design failures met, with cause and fix, and the crossings table |
 | `doc/pga_core_layout.png` | picture of the drawn core, made by `make layout-image` |

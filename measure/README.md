@@ -42,6 +42,8 @@ The columns and figures of each command are listed below.
 | function | code, vin, vout | | gain_err_db |
 | thd | time, v | `--freq`, `--periods`, `--harmonics` 9 | thd_db |
 | worst | named columns, one or more rows | `--figure` NAME=COLUMN[,COLUMN...], `--scale` 1 | one figure per `--figure` |
+| model | none, runs its own decks and the model | `--netlist`, `--header`, `--dir`, `--vdd`, `--cell` pga_ota, `--params`, `--simulator` ngspice, `--iverilog`, `--vvp` | settle_err_pct, fc_zero_ratio, fc_mhz, pm_deg, model_settle_ns, transistor_settle_ns, and the model's parameters |
+| seq | none, runs the controller's benches in Icarus | | failures, unknown_after_reset, checks |
 | poles | none, runs its own deck | `--netlist`, `--header`, `--dir`, `--cell` pga_ota, `--at` 700e-9, `--node-freq` 1e6, `--fit-tol` 1e-5, `--simulator` ngspice | rc_zero_mhz and its parts, slow_pole_mhz, slow_residue_pct, fit_err_pct, input_node_ff, tap_pole_mhz (see 3.8) |
 
 ### 3.1 settle
@@ -181,6 +183,30 @@ The figure is the peak-to-peak of v between `--from` and `--to`, with both windo
 edges interpolated. With `--edge-vdd`, the file holds a third column, a logic signal
 on that supply, and the window is counted from its first rise through half the
 supply. A gate that never rises fails.
+
+### 3.9 model
+
+The command runs two decks through the sign-off header and netlist, built from
+`benches/model.sp` and `benches/model_step.sp`. The first takes the operating point
+with the input pair's gm and current, two loop-gain sweeps at 0 dB (the ADC's 2 pF,
+then the keeper's capacitor added), and short runs of the ladder, keeper and test
+bus alone. The loop gain is fitted with T0 (1 + s/wz)(1 + s/wz2) / ((1 + s/wp1)
+(1 + s/wo)(1 + s/wp3)(1 + s/wp4)), where wo = 1/(R_out (C_out + C_load)), first
+without wz2 and wp4, from 1 Hz to 50 MHz, and the fit must hold within 0.25 rms in
+log T. The lower zero is taken as the Rc zero. The parameters go into
+`pga_model_params.svh` in the run folder, the second deck runs the settle bench's
+0 dB step on the transistors, and `model/step_tb.sv` runs the same step on the model
+in Icarus. settle_err_pct is |model - transistors| / transistors of the two 0.1%
+settling times, and fc_zero_ratio the fitted loop's crossover with the ADC's load
+over its Rc zero. A failed simulation, compile or fit stops it with no figure.
+
+### 3.10 seq
+
+The command compiles `tb/pga_ctrl_tb.sv` with the controller and the model, and
+`tb/pga_ctrl_reset_tb.sv` with the controller alone, runs both in Icarus and reads
+the summary lines that each prints last. A compile failure, a non-zero exit, a
+missing or repeated summary, FAIL lines with a zero count, or a bench that made no
+check stops it with no figure.
 
 ## 4. Testbench lines
 
