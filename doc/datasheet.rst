@@ -1,6 +1,6 @@
-==================================
+======================================
 Gatva PGA: programmable-gain amplifier
-==================================
+======================================
 
 IHP SG13G2, 1.2 V, hard IP in front of a 10-bit SAR ADC.
 
@@ -108,12 +108,12 @@ sg13g2_buf_2 cells.
 
 In normal mode (test_en low) the gain decode is combinational, so the gain follows
 gain[2:0] with the clock stopped. The tap drivers open the old tap before they close
-the new one, 1.6 to 5.1 ns apart over the corners (design note 8). Codes 5 to 7
-select 24 dB. The table below gives each code's tap, input resistance and settling.
-The tap position and the input resistance come from the model bench's ladder run at
-tt (``signoff sim signoff/pga.toml model --corner tt``, schematic ladder), the input
-resistance being the tap's share of the ladder, R_in = x R_ladder with R_ladder =
-120.2 kohm per side. The settling times are those of the model
+the new one, 1.6 to 5.1 ns apart over the corners (Design notes, section 8). Codes 5
+to 7 select 24 dB. The table below gives each code's tap, input resistance and
+settling. The tap position and the input resistance come from the model bench's
+ladder run at tt (``signoff sim signoff/pga.toml model --corner tt``, schematic
+ladder), the input resistance being the tap's share of the ladder, R_in = x R_ladder
+with R_ladder = 120.2 kohm per side. The settling times are those of the model
 (``make model-settling``, typical-corner parameters), for a step that takes the
 output from -0.5 to +0.5 V differential with the ADC tracking.
 
@@ -194,7 +194,9 @@ track phase. The table below gives the keeper's timing.
      - 581 ns worst, at ss_hot
      - settle bench, row settle_reconnect (extracted layout)
 
-A conversion of 1 us or more leaves the kick settled before the next track phase.
+At 0 dB a conversion of 1 us or more leaves the kick settled before the next track
+phase. At the higher codes the loop is slower and the rest of the kick is removed
+in the next track phase (section 7).
 The keeper draws leakage only.
 
 5. Test mode
@@ -260,9 +262,10 @@ P_SENSE and N_SENSE the ladder inputs stay on force_n while the code and polarit
 change. strobe is high in the last clock of every state except IDLE and DONE, and
 the tester reads tp_p - tp_n there. hold = 0 stands for 256. A whole sequence lasts
 1 + 48 hold clocks after reset, 153.7 us at hold = 32, which is the hold that the
-sign-off benches use (design note 24). hold must be 2 or more for a measurement,
-since with hold = 1 the whole SENSE state is the first-clock gap, and it must stay
-constant through a sequence, since the controller reads it in every clock.
+sign-off benches use (Design notes, section 24). hold must be 2 or more for a
+measurement, since with hold = 1 the whole SENSE state is the first-clock gap, and
+it must stay constant through a sequence, since the controller reads it in every
+clock.
 
 Gain and offset are computed by the tester as follows, with V the reading at the
 strobe of the named state:
@@ -322,9 +325,305 @@ The table below gives every row of the sign-off configuration with its limit, it
 figure at tt and the worst figure over the corners. It is written by
 ``doc/tables.py`` from the sign-off run named in its first line. The gain and
 offset rows are the 3-sigma band of the fixed-seed mismatch samples about their
-mean (30 samples at tt, 12 at each other corner).
+mean, 12 samples at each corner for the gains and 30 at tt for the offset.
 
 .. electrical table start
+
+Run: bash .ci/run on a clean clone of commit 681ea4d with an empty HOME, 2026-12-25, signoff run signoff/pga.toml, SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - Worst of the run
+     - Status
+   * - function_tt
+     - 0.1 dB or less
+     - 0.004423
+     - 0.004423 at tt
+     - met
+   * - function
+     - 0.1 dB or less
+     - 0.004423
+     - 0.01052 at ss_hot
+     - met
+   * - settling
+     - 1000 ns or less
+     - 525.9
+     - 642.9 at ss_hot
+     - met
+   * - pm_differential
+     - 55 deg or more
+     - 61.27
+     - 55.31 at ff_cold
+     - met
+   * - pm_common_mode
+     - 45 deg or more
+     - 89.48
+     - 83.01 at ff_cold
+     - met
+   * - dc_gain
+     - 80 dB or more
+     - 91.05
+     - 84.48 at ff_hot
+     - met
+   * - gain_0db
+     - -0.1 to 0.1 dB
+     - 3 sigma -0.009201 to 0.02025
+     - 0.03469 at ss_cold, 3sigma of 12 samples
+     - met
+   * - gain_6db
+     - -0.1 to 0.1 dB
+     - 3 sigma -0.01563 to 0.02607
+     - 0.04158 at ss_cold, 3sigma of 12 samples
+     - met
+   * - gain_12db
+     - -0.1 to 0.1 dB
+     - 3 sigma -0.02387 to 0.02914
+     - 0.0385 at ss_cold, 3sigma of 12 samples
+     - met
+   * - gain_18db
+     - -0.1 to 0.1 dB
+     - 3 sigma -0.02702 to 0.03439
+     - 0.04761 at ss_cold, 3sigma of 12 samples
+     - met
+   * - gain_24db
+     - -0.1 to 0.1 dB
+     - 3 sigma -0.03426 to 0.05074
+     - 0.06635 at ss_cold, 3sigma of 12 samples
+     - met
+   * - offset
+     - -6 to 6 mV
+     - 3 sigma -2.766 to 3.12
+     - 3.12 at tt, 3sigma of 30 samples
+     - met
+   * - noise
+     - 40 uVrms or less
+     - 29.05
+     - 38.34 at ss_hot
+     - met
+   * - supply_current
+     - 100 uA or less
+     - 95.82
+     - 95.82 at tt
+     - met
+   * - thd
+     - -60 dB or less
+     - -95.28
+     - -95.28 at tt
+     - stretch, met
+   * - startup
+     - 20 us or less
+     - 3.603
+     - 6.338 at ss_cold
+     - met
+   * - model_settling
+     - 15 % or less
+     - 7.261
+     - 10.35 at ss_cold
+     - met
+   * - sequencer_bench
+     - 0 or less
+     - 0
+     - 0 at tt
+     - met
+   * - sequencer_reset
+     - 0 or less
+     - 0
+     - 0 at tt
+     - met
+   * - flow_routing
+     - 0 or less
+     - 0
+     - 0 at tt
+     - met
+   * - flow_setup_slow
+     - 0 ns or more
+     - 58.47
+     - 58.47 at tt
+     - met
+   * - flow_hold_slow
+     - 0 ns or more
+     - 0.3481
+     - 0.3481 at tt
+     - met
+   * - flow_setup_fast
+     - 0 ns or more
+     - 59.24
+     - 59.24 at tt
+     - met
+   * - flow_hold_fast
+     - 0 ns or more
+     - 0.1161
+     - 0.1161 at tt
+     - met
+   * - model_zero_place
+     - 2 to 5
+     - 2.757
+     - 2.331 at ss_cold
+     - met
+   * - settle_slew
+     - 250 ns or less
+     - 188.8
+     - 220.2 at ss_hot
+     - met
+   * - settle_linear
+     - 550 ns or less
+     - 337.1
+     - 422.7 at ss_hot
+     - met
+   * - slow_residue
+     - 0.05 % or less
+     - 0.009034
+     - 0.03773 at ss_hot
+     - met
+   * - settle_kick
+     - 1000 ns or less
+     - 429.4
+     - 573 at ff_hot
+     - met
+   * - keeper_delay
+     - 1 ns or more
+     - 3.368
+     - 1.948 at ff_cold
+     - met
+   * - settle_reconnect
+     - 1000 ns or less
+     - 428.7
+     - 580.8 at ss_hot
+     - met
+   * - pole_residue
+     - 0.05 % or less
+     - 0.0003633
+     - 0.006495 at ss_hot
+     - met
+   * - rc_zero_plan
+     - 1.5 to 2.5 MHz
+     - 1.712
+     - 1.413 at ss_hot
+     - stretch, missed
+   * - input_node_plan
+     - 250 fF or less
+     - 285.3
+     - 297.7 at ff_cold
+     - stretch, missed
+   * - crossover
+     - 3.5 to 7 MHz
+     - 4.672
+     - 3.557 at ss_hot
+     - met
+   * - pm_6db
+     - 45 deg or more
+     - 62.09
+     - 58.7 at ff_cold
+     - met
+   * - pm_12db
+     - 45 deg or more
+     - 62.33
+     - 61.27 at ff_cold
+     - met
+   * - pm_18db
+     - 45 deg or more
+     - 61.82
+     - 61.18 at ff_cold
+     - met
+   * - pm_24db
+     - 45 deg or more
+     - 63.16
+     - 60.71 at ss_cold
+     - met
+   * - pm_force_24db
+     - 60 deg or more
+     - 61.37
+     - 61.06 at ss_hot
+     - met
+   * - pm_noload_dm
+     - 45 deg or more
+     - 59.67
+     - 53.71 at ff_cold
+     - met
+   * - gm_outputs_open
+     - 6 dB or more
+     - 15.49
+     - 13.42 at ss_cold
+     - met
+   * - pm_noload_cm
+     - 45 deg or more
+     - 88.7
+     - 81.49 at ff_cold
+     - met
+   * - cm_error
+     - 10 mV or less
+     - 3.148
+     - 8.419 at ff_cold
+     - met
+   * - cm_gain_fullscale
+     - 6 dB or more
+     - 12.36
+     - 9.629 at ss_hot
+     - met
+   * - pm_cm_fullscale
+     - 45 deg or more
+     - 100.7
+     - 98.18 at ff_hot
+     - met
+   * - ring_idle
+     - 2 mV or less
+     - 0.00046
+     - 0.001252 at ss_cold
+     - met
+   * - ring_done
+     - 2 mV or less
+     - 0.0004319
+     - 0.002607 at ss_hot
+     - met
+   * - switch_tap
+     - 10 kohm or less
+     - 1.044
+     - 4.444 at ss_cold
+     - met
+   * - switch_tap_hot
+     - 2.5 kohm or less
+     - -
+     - 2.208 at ss_hot
+     - met
+   * - switch_force
+     - 5 kohm or less
+     - 0.7905
+     - 2.413 at ss_cold
+     - met
+   * - switch_sense
+     - 5 kohm or less
+     - 1.064
+     - 3.368 at ss_cold
+     - met
+   * - switch_pad
+     - 5 kohm or less
+     - 1.064
+     - 3.368 at ss_cold
+     - met
+   * - ladder_ratio
+     - 0.005 dB or less
+     - 0.0007762
+     - 0.003165 at ff_hot
+     - met
+   * - rppd_noise
+     - 0.9 to 1.1
+     - 1
+     - 1 at tt
+     - met
+   * - lu_b
+     - 0 or less
+     - 0
+     - 0 at tt
+     - met
+   * - wide_space
+     - 0 or less
+     - 0
+     - 0 at tt
+     - met
 
 .. electrical table end
 
@@ -337,7 +636,8 @@ The further characteristics below are not rows of the specification.
      - Figure
      - Run
    * - Differential output swing at 0 dB, to where the incremental gain has
-       fallen 1% below its value near zero, either polarity
+       fallen 1% below its value near zero, positive output (the circuit is
+       symmetric)
      - 0.73 V at tt, 0.55 V at ss_hot (least), 0.83 V at ff_cold; each output
        then spans 0.32 to 0.87 V at ss_hot and 0.24 to 0.97 V at tt
      - ``make datasheet-runs`` (``signoff sim doc/datasheet.toml swing current``
@@ -407,8 +707,9 @@ times. ``make model-params`` writes the typical corner's file into
 ``model/tt/pga_model_params.svh``, which the controller's bench and chip-level
 simulation use. The table below gives the model bench's figures at the five corners
 (``signoff sim signoff/pga.toml model``, the OTA and common-mode loop simulated from
-their extracted layout). The crossover and margin are those of the model's fitted
-loop gain with the ADC tracking.
+their extracted layout). The sign-off run of section 6 gave the same figures. The
+crossover and margin are those of the model's fitted loop gain with the ADC
+tracking.
 
 .. list-table::
    :header-rows: 1
@@ -531,8 +832,9 @@ At 24 dB a full-scale step needs about 1.6 us of track (section 3), so a 1.2 us
 track phase leaves 9.1 LSB. The keeper's kick at the start of convert is about 890
 LSB, the share of the held charge, and has decayed below 0.02 LSB by the end of
 convert at codes 0 and 1, but not at codes 2 to 4. It is removed in the next track
-phase with the step's own settling. These records were run before the model's
-states were held at the output limit (design note 37), which none of them reaches.
+phase with the step's own settling. The three records were run again after the
+model's states were made to hold at the output limit (Design notes, section 37),
+and gave the same figures.
 
 8. Controller
 =============
@@ -544,7 +846,8 @@ values, normal mode with the clock stopped at every code 0 to 7, test_en dropped
 the middle of a sequence and reset asserted in every state. A reset test
 (``tb/pga_ctrl_reset_tb.sv``) counts unknown output bits after reset. The table
 below gives the results of ``signoff sim signoff/pga.toml seq`` and
-``signoff sim signoff/pga.toml flow``.
+``signoff sim signoff/pga.toml flow``, which the sign-off run of section 6
+repeated with the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -620,6 +923,6 @@ The items below stand on the pending list (``signoff/pending``) with their figur
      - 0.125% and 0.054% at the two 85 C, 1.08 V crossings against 0.05%.
    * - cmsweep_operating_point
      - At tt the common-mode sweep's first point reaches its operating point
-       only through ngspice's transient fallback (design note 31).
+       only through ngspice's transient fallback (Design notes, section 31).
 
 The crossings lie outside the five sign-off corners, where every row is met.

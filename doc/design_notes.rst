@@ -761,8 +761,8 @@ up to 1.3 dB between 1 and 5 MHz. The model now carries a second zero and a seco
 high pole (the Cc1 path, the output cascode and the tap node, which one real pole
 could not stand for), and the fit stops at 50 MHz, above which the loop gain is far
 below unity and the fit only chased the highest poles. The errors are 10.3, 7.3,
-3.5, 2.2 and 3.1% at ss_cold, tt, ss_hot, ff_cold and ff_hot (the fit replayed on
-the saved sweeps of that run). The model remains slower than the transistors in
+3.5, 2.2 and 3.1% at ss_cold, tt, ss_hot, ff_cold and ff_hot (model bench, all five
+corners, extracted core). The model remains slower than the transistors in
 the first 100 ns of the step, where it slews about 10% later (model_slew_ns against
 transistor_slew_ns), which no loop-gain fit can mend.
 

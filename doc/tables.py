@@ -23,22 +23,22 @@ class TableError(Exception):
 # Inputs
 # ----------------------------------------------------------------------
 
-def load_rows(config):
-    """Every [[spec]] row of a configuration and the files it includes."""
-    rows, seen, queue = [], set(), [ROOT / config]
-    while queue:
-        path = queue.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        try:
-            settings = tomllib.loads(path.read_text(encoding="utf-8"))
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise TableError(f"{path}: {error}") from None
-        included = settings.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            queue.insert(0, ROOT / name)
-        rows += settings.get("spec", [])
+def load_rows(config, seen=None):
+    """Every [[spec]] row of a configuration, those of its includes first."""
+    seen = set() if seen is None else seen
+    path = ROOT / config
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        settings = tomllib.loads(path.read_text(encoding="utf-8"))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    included = settings.get("include", [])
+    rows = []
+    for name in [included] if isinstance(included, str) else included:
+        rows += load_rows(name, seen)
+    rows += settings.get("spec", [])
     if not rows:
         raise TableError(f"{config}: no [[spec]] rows")
     return rows
@@ -59,8 +59,17 @@ def load_report(path):
     try:
         report = json.loads(pathlib.Path(path).read_text(encoding="utf-8"))
         items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+        notes = report["checks"]["spec"].get("notes", [])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise TableError(f"{path}: no spec items ({error})") from None
+
+    # stretch rows are reported as notes, "stretch row NAME, met ...: TEXT"
+    for note in notes:
+        match = re.match(r"^stretch row (\S+), (met|missed)[^:]*: (.*)$", str(note))
+        if match and match.group(1) not in items:
+            items[match.group(1)] = {
+                "status": "pass" if match.group(2) == "met" else "fail",
+                "text": match.group(3)}
     return report, items
 
 
@@ -100,9 +109,9 @@ def entries(rows, values, items, pending, name):
         item = items.get(key)
         if item is None:
             raise TableError(f"the report holds no item for row {key}")
-        match = re.match(r"^(\S+)(?: \S+)? \(.*?\) at (\S+)", item["text"])
+        match = re.match(r"^(\S+)(?: \S+)? \(.*?\) at ([^;]+)", item["text"])
         if match:
-            worst = f"{number(match.group(1))} at {match.group(2).rstrip(';,')}"
+            worst = f"{number(match.group(1))} at {match.group(2).strip()}"
         else:
             worst = "not measured"
         if row.get("stretch"):
@@ -113,8 +122,14 @@ def entries(rows, values, items, pending, name):
             status = "pending"
         else:
             status = "failed"
-        result.append((key, limit_text(row), number(typical[0]) if typical else "-",
-                       worst, status))
+        if len(typical) == 2:
+            low, high = sorted(float(value) for value in typical)
+            typical_text = f"3 sigma {low:.4g} to {high:.4g}"
+        elif typical:
+            typical_text = number(typical[0])
+        else:
+            typical_text = "-"
+        result.append((key, limit_text(row), typical_text, worst, status))
     return result
 
 

@@ -66,3 +66,26 @@ def test_replace_needs_both_marks(tmp_path):
     page.write_text("no marks\n")
     with pytest.raises(tables.TableError):
         tables.replace(page, tables.RST_MARKS, "new")
+
+
+def test_a_sampled_row_gives_its_band():
+    rows = [{"name": "offset", "figure": "testmode.offset_mv", "min": -6, "max": 6,
+             "unit": "mV"}]
+    values = [{"row": "offset", "where": "tt, 3sigma of 30 samples", "value": "3.12"},
+              {"row": "offset", "where": "tt, 3sigma of 30 samples", "value": "-2.77"}]
+    items = {"offset": {"status": "pass", "text": "3.120392 mV (at least -6, at most "
+                        "6) at tt, 3sigma of 30 samples; 2 values from -2.7656 to 3.1204"}}
+    table = tables.entries(rows, values, items, set(), "pga")
+    assert table[0][2] == "3 sigma -2.77 to 3.12"
+    assert table[0][3] == "3.12 at tt, 3sigma of 30 samples"
+
+
+def test_stretch_rows_come_from_the_notes(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"spec": {
+        "items": [{"name": "settling", "status": "pass", "text": "1 ns (at most 2) at tt"}],
+        "notes": ["stretch row rc_zero_plan, missed on the schematic: 1.41329 MHz "
+                  "(at least 1.5, at most 2.5) at ss_hot; 5 values from 1.4 to 1.9"]}}}))
+    _, items = tables.load_report(report)
+    assert items["rc_zero_plan"]["status"] == "fail"
+    assert items["rc_zero_plan"]["text"].startswith("1.41329 MHz")

@@ -32,24 +32,30 @@ corner, serves chip-level simulation. The datasheet is `doc/datasheet.rst`.
 ## 1. Results
 
 The table below gives the figure of every row of `signoff/pga.toml`, the
-specification's and the project's own, from one run of `bash .ci/run` on a clean
-clone of this revision (`signoff run signoff/pga.toml`, report
-`build/signoff/pga/report.json`). The OTA and the common-mode loop are simulated from
-their extracted layout in every bench, and the bias, ladder, test bus, keeper and
-buffers from their schematics with the wire estimates of section 4. signoff words
-every figure of this configuration of kind models as "on the schematic", while the
-run's netlists hold the extraction of the two drawn cells. The typical column is the
-tt corner (1.2 V, 27 C), and for the test-mode rows it is the 3-sigma band about the
-mean of the fixed-seed mismatch samples at tt. The worst column is the figure that
-the run judged over the five corners. Rows marked pending are listed in
-`signoff/pending` with their reason, and stretch rows gate nothing. The same run
-signed off `signoff/pga_core.toml` with zero DRC errors, an LVS match of both drawn
-cells and 1030 fF of extracted wiring in pga_ota and 306 fF in pga_cmfb, and both
-planted faults (ladder_segment_short and layout_tie_dropped) were caught.
+specification's first and then the project's own, from one run of `bash .ci/run` on
+a clean clone (`signoff run signoff/pga.toml`, report `build/signoff/pga/report.json`,
+written here by `doc/tables.py`). The OTA and the common-mode loop are simulated
+from their extracted layout in every bench, and the bias, ladder, test bus, keeper
+and buffers from their schematics with the wire estimates of section 4. signoff
+words every figure of this configuration of kind models as "on the schematic",
+while the run's netlists hold the extraction of the two drawn cells. The tt column
+is the tt corner (1.2 V, 27 C), and for the test-mode rows it is the 3-sigma band
+about the mean of the fixed-seed mismatch samples at tt. The worst column is the
+figure that the run judged over the five corners. model_settling compares the
+real-number model with the transistors, and the sequencer and flow rows come from
+the controller's bench and flow, which run once. Stretch rows gate nothing. The
+run ended in SIGNOFF PASS for `signoff/pga.toml`, with all four planted faults
+caught (ladder_segment_short, rc_replica_width, layout_tie_dropped and
+ctrl_strobe_early), and in SIGNOFF PASS for `signoff/pga_core.toml`, with zero DRC
+errors and an LVS match of both drawn cells. The items of `signoff/pending` are the
+project's own, targets of the plan and rows missed at the corner crossings, none of
+which is a row of the sign-off configuration.
 
 <!-- results table start -->
 
-| Row | Limit | Typical | Worst of the run | Status |
+Run: bash .ci/run on a clean clone of commit 681ea4d with an empty HOME, 2026-12-25, signoff run signoff/pga.toml, SIGNOFF PASS.
+
+| Row | Limit | tt | Worst of the run | Status |
 |---|---|---|---|---|
 | function_tt | 0.1 dB or less | 0.004423 | 0.004423 at tt | met |
 | function | 0.1 dB or less | 0.004423 | 0.01052 at ss_hot | met |
@@ -57,24 +63,25 @@ planted faults (ladder_segment_short and layout_tie_dropped) were caught.
 | pm_differential | 55 deg or more | 61.27 | 55.31 at ff_cold | met |
 | pm_common_mode | 45 deg or more | 89.48 | 83.01 at ff_cold | met |
 | dc_gain | 80 dB or more | 91.05 | 84.48 at ff_hot | met |
-| gain_0db | -0.1 to 0.1 dB | 3 sigma -0.009201 to 0.02025 | 0.03469 at ss_cold, 3 sigma | met |
-| gain_6db | -0.1 to 0.1 dB | 3 sigma -0.01563 to 0.02607 | 0.04158 at ss_cold, 3 sigma | met |
-| gain_12db | -0.1 to 0.1 dB | 3 sigma -0.02387 to 0.02914 | 0.0385 at ss_cold, 3 sigma | met |
-| gain_18db | -0.1 to 0.1 dB | 3 sigma -0.02702 to 0.03439 | 0.04761 at ss_cold, 3 sigma | met |
-| gain_24db | -0.1 to 0.1 dB | 3 sigma -0.03426 to 0.05074 | 0.06635 at ss_cold, 3 sigma | met |
-| offset | -6 to 6 mV | 3 sigma -2.766 to 3.12 | 3.12 at tt, 3 sigma | met |
+| gain_0db | -0.1 to 0.1 dB | 3 sigma -0.009201 to 0.02025 | 0.03469 at ss_cold, 3sigma of 12 samples | met |
+| gain_6db | -0.1 to 0.1 dB | 3 sigma -0.01563 to 0.02607 | 0.04158 at ss_cold, 3sigma of 12 samples | met |
+| gain_12db | -0.1 to 0.1 dB | 3 sigma -0.02387 to 0.02914 | 0.0385 at ss_cold, 3sigma of 12 samples | met |
+| gain_18db | -0.1 to 0.1 dB | 3 sigma -0.02702 to 0.03439 | 0.04761 at ss_cold, 3sigma of 12 samples | met |
+| gain_24db | -0.1 to 0.1 dB | 3 sigma -0.03426 to 0.05074 | 0.06635 at ss_cold, 3sigma of 12 samples | met |
+| offset | -6 to 6 mV | 3 sigma -2.766 to 3.12 | 3.12 at tt, 3sigma of 30 samples | met |
 | noise | 40 uVrms or less | 29.05 | 38.34 at ss_hot | met |
 | supply_current | 100 uA or less | 95.82 | 95.82 at tt | met |
 | thd | -60 dB or less | -95.28 | -95.28 at tt | stretch, met |
 | startup | 20 us or less | 3.603 | 6.338 at ss_cold | met |
-| model_settling | 15 % or less | not built | not built | pending |
-| sequencer_bench | 0 or less | not built | not built | pending |
-| sequencer_reset | 0 or less | not built | not built | pending |
-| flow_routing | 0 or less | not built | not built | pending |
-| flow_setup_slow | 0 ns or more | not built | not built | pending |
-| flow_hold_slow | 0 ns or more | not built | not built | pending |
-| flow_setup_fast | 0 ns or more | not built | not built | pending |
-| flow_hold_fast | 0 ns or more | not built | not built | pending |
+| model_settling | 15 % or less | 7.261 | 10.35 at ss_cold | met |
+| sequencer_bench | 0 or less | 0 | 0 at tt | met |
+| sequencer_reset | 0 or less | 0 | 0 at tt | met |
+| flow_routing | 0 or less | 0 | 0 at tt | met |
+| flow_setup_slow | 0 ns or more | 58.47 | 58.47 at tt | met |
+| flow_hold_slow | 0 ns or more | 0.3481 | 0.3481 at tt | met |
+| flow_setup_fast | 0 ns or more | 59.24 | 59.24 at tt | met |
+| flow_hold_fast | 0 ns or more | 0.1161 | 0.1161 at tt | met |
+| model_zero_place | 2 to 5 | 2.757 | 2.331 at ss_cold | met |
 | settle_slew | 250 ns or less | 188.8 | 220.2 at ss_hot | met |
 | settle_linear | 550 ns or less | 337.1 | 422.7 at ss_hot | met |
 | slow_residue | 0.05 % or less | 0.009034 | 0.03773 at ss_hot | met |
@@ -99,7 +106,7 @@ planted faults (ladder_segment_short and layout_tie_dropped) were caught.
 | ring_idle | 2 mV or less | 0.00046 | 0.001252 at ss_cold | met |
 | ring_done | 2 mV or less | 0.0004319 | 0.002607 at ss_hot | met |
 | switch_tap | 10 kohm or less | 1.044 | 4.444 at ss_cold | met |
-| switch_tap_hot | 2.5 kohm or less | 85 C only | 2.208 at ss_hot | met |
+| switch_tap_hot | 2.5 kohm or less | - | 2.208 at ss_hot | met |
 | switch_force | 5 kohm or less | 0.7905 | 2.413 at ss_cold | met |
 | switch_sense | 5 kohm or less | 1.064 | 3.368 at ss_cold | met |
 | switch_pad | 5 kohm or less | 1.064 | 3.368 at ss_cold | met |
@@ -134,11 +141,12 @@ Each command does all of its set-up on a fresh machine of this kind.
 `.ci/run` installs the Python packages it uses (pytest, numpy) and then runs
 `make check`, which builds the controller for ngspice and the drawn core, runs
 `python3 -m pytest -q tests` and `signoff run` on every configuration in `signoff/`,
-and prints `signoff/pending`. The whole run took 51 minutes on 8 cores, over the
-30-minute aim, because the binding gain rows need hold = 32 (design note 24). Most of
-it goes to the 83 testmode runs (12 mismatch samples at each corner, 30 at tt and the
-nominal runs), each of which simulates 167 us and took 3.5 minutes alone at
-ff_cold.
+and prints `signoff/pending`. The whole run took 59 minutes on 8 cores, over the
+30-minute aim, because the binding gain rows need hold = 32 (Design notes, section
+24). Most of it goes to the 83 testmode runs (12 mismatch samples at each corner, 30
+at tt and the nominal runs), each of which simulates 167 us and took 3.5 minutes
+alone at ff_cold. The model bench, the controller's flow and their faults added
+about 8 minutes.
 
 ## 3. Sign-off
 
@@ -146,15 +154,19 @@ The project needs `signoff`, the sign-off command installed on the machine. It
 runs every bench of `signoff/pga.toml` at the corners and mismatch samples of the
 locked limits in `signoff/pga.limits.toml`, and `signoff/pga_core.toml` checks the
 drawn core for DRC, LVS and extraction with one row on each drawn block. Its last
-line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list, which is the state of this revision: five
-rows miss at the corner crossings outside the sign-off corners, and three targets
-of the plan are not met (section 10 of the datasheet).
+line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that
+every failing item is on the pending list. This revision ends in SIGNOFF PASS for
+both configurations. Its pending list holds the project's own open items: five rows
+missed at the corner crossings outside the sign-off corners, three targets of the
+plan, and one operating point reached through ngspice's fallback (section 10 of the
+datasheet).
 
 The project also needs ngspice 45 with its Icarus bridge (`ivlng`), Icarus
 Verilog 13, Python 3, KLayout's Python module (in `$PYTHON_EXE`), Magic and netgen
-for signoff's extraction, and the IHP SG13G2 kit in `$PDK_ROOT`, all of which the
-machine image provides.
+for signoff's extraction, OpenROAD, Yosys and the OpenROAD flow scripts (in
+`$FLOW_HOME`) for the controller's flow, and the IHP SG13G2 kit in `$PDK_ROOT`, all
+of which the machine image provides. The datasheet's plots need matplotlib, which
+`make plots` installs.
 
 ## 4. Contents
 
