@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -40,6 +41,29 @@ def parser(name, description):
     result.add_argument("--prefix", default="",
                         help="text put before every printed name")
     return result
+
+
+def signoff_paths(parser):
+    """The run's netlist, header and folder, from signoff's environment."""
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="cells to simulate ($SIGNOFF_NETLIST)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="kit and corner lines ($SIGNOFF_HEADER)")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder ($SIGNOFF_DIR)")
+
+
+def run_logged(command, folder, log_path):
+    """Run a tool in folder with its output in log_path; fail on its status."""
+    try:
+        with open(log_path, "w", encoding="utf-8") as log:
+            result = subprocess.run(command, cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, check=False)
+    except OSError as error:
+        raise MeasureError(f"cannot run {command[0]}: {error}") from None
+    if result.returncode != 0:
+        raise MeasureError(f"{command[0]} exited with status "
+                           f"{result.returncode}; see {log_path}")
 
 
 def run(main, argv=None):

@@ -7,7 +7,6 @@ import os
 import pathlib
 import shlex
 import string
-import subprocess
 import sys
 
 import numpy as np
@@ -317,15 +316,7 @@ def error_pct(model_ns, transistor_ns):
 
 def run(command, folder, log_name):
     log_path = folder / log_name
-    try:
-        with open(log_path, "w", encoding="utf-8") as log:
-            result = subprocess.run(command, cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, check=False)
-    except OSError as error:
-        raise data.MeasureError(f"cannot run {command[0]}: {error}") from None
-    if result.returncode != 0:
-        raise data.MeasureError(f"{command[0]} exited with status "
-                                f"{result.returncode}; see {log_path}")
+    data.run_logged(command, folder, log_path)
     return log_path
 
 
@@ -374,12 +365,7 @@ def parser():
         prog="python3 -m measure.model",
         description="Parameters of the real-number model from block "
         "simulations, and its 0 dB settling time against the transistors'.")
-    result.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="cells to simulate ($SIGNOFF_NETLIST)")
-    result.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="kit and corner lines ($SIGNOFF_HEADER)")
-    result.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder ($SIGNOFF_DIR)")
+    data.signoff_paths(result)
     result.add_argument("--vdd", type=data.number,
                         default=os.environ.get("SIGNOFF_VDD"),
                         help="supply of the corner ($SIGNOFF_VDD)")

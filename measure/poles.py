@@ -8,7 +8,6 @@ import pathlib
 import re
 import shlex
 import string
-import subprocess
 import sys
 from dataclasses import dataclass
 
@@ -638,16 +637,8 @@ def simulate(folder, text, simulator):
     log_path = folder / "poles.log"
     deck_path.write_text(text, encoding="utf-8")
 
-    command = shlex.split(simulator) + ["-b", str(deck_path)]
-    try:
-        with open(log_path, "w", encoding="utf-8") as log:
-            result = subprocess.run(command, cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, check=False)
-    except OSError as error:
-        raise data.MeasureError(f"cannot run {simulator}: {error}") from None
-    if result.returncode != 0:
-        raise data.MeasureError(f"{simulator} exited with status "
-                                f"{result.returncode}; see {log_path}")
+    data.run_logged(shlex.split(simulator) + ["-b", str(deck_path)], folder,
+                    log_path)
     for number, line in enumerate(
             log_path.read_text(encoding="utf-8", errors="replace").splitlines(), 1):
         if FATAL.search(line):
@@ -663,12 +654,7 @@ def parser():
         prog="python3 -m measure.poles",
         description="Rc zero from the operating point, slow closed-loop pole "
         "from a rational fit, and the OTA input node, at 0 dB.")
-    result.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="cells to simulate ($SIGNOFF_NETLIST)")
-    result.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="kit and corner lines ($SIGNOFF_HEADER)")
-    result.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder ($SIGNOFF_DIR)")
+    data.signoff_paths(result)
     result.add_argument("--cell", default="pga_ota", help="OTA subcircuit")
     result.add_argument("--at", type=data.number, default=700e-9,
                         help="time of the slow pole's share of a step")

@@ -5,7 +5,6 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 from measure import data
@@ -62,18 +61,6 @@ def summary(text, count, source):
 # Runs
 # ----------------------------------------------------------------------
 
-def run(command, folder, log_path):
-    try:
-        with open(log_path, "w", encoding="utf-8") as log:
-            result = subprocess.run(command, cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, check=False)
-    except OSError as error:
-        raise data.MeasureError(f"cannot run {command[0]}: {error}") from None
-    if result.returncode != 0:
-        raise data.MeasureError(f"{command[0]} exited with status "
-                                f"{result.returncode}; see {log_path}")
-
-
 def bench(folder, top, count, iverilog, vvp):
     """Compile and run one bench, and read its summary."""
     sources = [pathlib.Path(path) for path in
@@ -87,12 +74,13 @@ def bench(folder, top, count, iverilog, vvp):
     for stale in (program, log_path):
         stale.unlink(missing_ok=True)
 
-    run([iverilog, "-g2012", "-Wall", "-I", str(pathlib.Path(INCLUDE).resolve()),
-         "-s", top, "-o", str(program)] + [str(path.resolve()) for path in sources],
-        folder, folder / f"{top}_build.log")
+    data.run_logged([iverilog, "-g2012", "-Wall", "-I",
+                     str(pathlib.Path(INCLUDE).resolve()), "-s", top, "-o",
+                     str(program)] + [str(path.resolve()) for path in sources],
+                    folder, folder / f"{top}_build.log")
     if not program.is_file():
         raise data.MeasureError(f"{iverilog} wrote no {program}")
-    run([vvp, "-n", str(program)], folder, log_path)
+    data.run_logged([vvp, "-n", str(program)], folder, log_path)
     return summary(data.read_text(str(log_path)), count, str(log_path))
 
 
