@@ -134,7 +134,9 @@ Each command does all of its set-up on a fresh machine of this kind.
 | Model parameters at typical into `model/tt/pga_model_params.svh` | `make model-params` |
 | Model records: settling at each code, code change and overload | `make model-settling` |
 | Model records: linearity, 10 kHz spectrum, track and convert sequence | `make model-records` |
-| Datasheet plots from the named runs | `make plots` |
+| Runs behind the datasheet's plots, at tt (about 30 minutes) | `make plot-runs` |
+| Datasheet plots from those runs | `make plots` |
+| Output swing and supply current at the five corners, for the datasheet | `make datasheet-runs` |
 | Shortest bench of each block at the corner crossings, written into the design notes | `make crossings` |
 | Tests: builds everything, runs the measurement tests and every sign-off configuration | `bash .ci/run` |
 
