@@ -4,6 +4,7 @@
 import importlib.util
 import math
 import pathlib
+import sys
 
 import numpy as np
 import pytest
@@ -178,11 +179,19 @@ def test_spur_between_harmonics(capsys, tmp_path):
 
 
 def test_plot_is_written(capsys, tmp_path):
-    pytest.importorskip("matplotlib")
     picture = tmp_path / "spectrum.png"
     figures(capsys, "spectrum", sine(tmp_path, {3 * FREQ: -60}), "--freq", FREQ,
             "--plot", picture)
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_without_matplotlib_fails(capsys, tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "matplotlib", None)
+    picture = tmp_path / "spectrum.png"
+    error = failure(capsys, "spectrum", sine(tmp_path, {3 * FREQ: -60}), "--freq", FREQ,
+                    "--plot", picture)
+    assert "matplotlib is not installed" in error
+    assert not picture.exists()
 
 
 def test_partial_period_fails(capsys, tmp_path):

@@ -191,9 +191,7 @@ def plot(file_name, bins, relative):
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
     except ImportError:
-        print("analyse.py: matplotlib is not installed, no plot written",
-              file=sys.stderr)
-        return
+        raise RecordError("a plot was asked for and matplotlib is not installed") from None
     level = 20 * np.log10(np.maximum(relative[1:], 1e-20))
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.semilogx(bins[1:] / 1e3, level, linewidth=0.7)
@@ -270,12 +268,12 @@ def main(argv=None):
             if args.freq <= 0:
                 raise RecordError("frequency must be positive")
             figures, (bins, relative) = spectrum(table, args.file, args.freq)
+            if args.plot:
+                plot(args.plot, bins, relative)
         report(figures)
     except RecordError as error:
         print(f"analyse.py: error: {error}", file=sys.stderr)
         return 1
-    if args.kind == "spectrum" and args.plot:
-        plot(args.plot, bins, relative)
     return 0
 
 

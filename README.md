@@ -140,11 +140,12 @@ Each command does all of its set-up on a fresh machine of this kind.
 | Shortest bench of each block at the corner crossings, written into the design notes | `make crossings` |
 | Tests: builds everything, runs the measurement tests and every sign-off configuration | `bash .ci/run` |
 
-`.ci/run` installs the Python packages it uses (pytest, numpy) and then runs
+`.ci/run` installs the Python packages it uses (pytest, numpy, matplotlib) and then runs
 `make check`, which builds the controller for ngspice and the drawn core, runs
 `python3 -m pytest -q tests` and `signoff run` on every configuration in `signoff/`,
-and prints `signoff/pending`. The whole run took 59 minutes on 8 cores, over the
-30-minute aim, because the binding gain rows need hold = 32 (Design notes, section
+and prints `signoff/pending`. The clean-clone run behind the results table (commit
+681ea4d) took 59 minutes on 8 cores and a later one (commit 8bee509) 50 minutes, over
+the 30-minute aim, because the binding gain rows need hold = 32 (Design notes, section
 24). Most of it goes to the 83 testmode runs (12 mismatch samples at each corner, 30
 at tt and the nominal runs), each of which simulates 167 us and took 3.5 minutes
 alone at ff_cold. The model bench, the controller's flow and their faults added
@@ -167,8 +168,8 @@ The project also needs ngspice 45 with its Icarus bridge (`ivlng`), Icarus
 Verilog 13, Python 3, KLayout's Python module (in `$PYTHON_EXE`), Magic and netgen
 for signoff's extraction, OpenROAD, Yosys and the OpenROAD flow scripts (in
 `$FLOW_HOME`) for the controller's flow, and the IHP SG13G2 kit in `$PDK_ROOT`, all
-of which the machine image provides. The datasheet's plots need matplotlib, which
-`make plots` installs.
+of which the machine image provides. The datasheet's plots and the spectrum record
+need matplotlib, which `.ci/run`, `make plots` and `make model-spectrum` install.
 
 ## 4. Contents
 
