@@ -104,7 +104,7 @@ def entries(rows, values, items, pending, name):
     result = []
     for row in rows:
         key = row["name"]
-        typical = [entry["value"] for entry in values
+        typical = [entry for entry in values
                    if entry["row"] == key and entry["where"].startswith("tt")]
         item = items.get(key)
         if item is None:
@@ -122,15 +122,22 @@ def entries(rows, values, items, pending, name):
             status = "pending"
         else:
             status = "failed"
-        if len(typical) == 2:
-            low, high = sorted(float(value) for value in typical)
-            typical_text = f"3 sigma {low:.4g} to {high:.4g}"
-        elif typical:
-            typical_text = number(typical[0])
-        else:
-            typical_text = "-"
-        result.append((key, limit_text(row), typical_text, worst, status))
+        result.append((key, limit_text(row), typical_text(key, typical), worst,
+                       status))
     return result
+
+
+def typical_text(key, typical):
+    """The tt figure, or the 3 sigma band that a sampled row reports as two values."""
+    if not typical:
+        return "-"
+    if len(typical) == 1 and "sigma" not in typical[0]["where"]:
+        return number(typical[0]["value"])
+    if len(typical) == 2 and all("3sigma" in entry["where"] for entry in typical):
+        low, high = sorted(float(entry["value"]) for entry in typical)
+        return f"3 sigma {low:.4g} to {high:.4g}"
+    raise TableError(f"row {key}: {len(typical)} values at tt, at "
+                     + "; ".join(entry["where"] for entry in typical))
 
 
 def rst(table, run):

@@ -89,3 +89,23 @@ def test_stretch_rows_come_from_the_notes(tmp_path):
     _, items = tables.load_report(report)
     assert items["rc_zero_plan"]["status"] == "fail"
     assert items["rc_zero_plan"]["text"].startswith("1.41329 MHz")
+
+
+def test_a_sampled_band_in_either_order():
+    rows = [{"name": "offset", "figure": "testmode.offset_mv", "min": -6, "max": 6}]
+    items = {"offset": {"status": "pass", "text": "3.12 mV (at least -6, at most 6) at tt"}}
+    for order in ((3.12, -2.77), (-2.77, 3.12)):
+        values = [{"row": "offset", "where": "tt, 3sigma of 30 samples", "value": str(value)}
+                  for value in order]
+        assert tables.entries(rows, values, items, set(), "pga")[0][2] == \
+            "3 sigma -2.77 to 3.12"
+
+
+def test_values_at_tt_that_are_no_band_fail():
+    rows = [{"name": "settling", "figure": "settle.t_ns", "max": 1000}]
+    items = {"settling": {"status": "pass", "text": "526 ns (at most 1000) at tt"}}
+    for wheres in (["tt", "tt"], ["tt, 3sigma of 30 samples"] * 3,
+                   ["tt, 3sigma of 30 samples"]):
+        values = [{"row": "settling", "where": where, "value": "526"} for where in wheres]
+        with pytest.raises(tables.TableError, match="values at tt"):
+            tables.entries(rows, values, items, set(), "pga")
