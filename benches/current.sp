@@ -6,7 +6,9 @@
 vdd   vdd 0 {vdd}
 vcm   vcm_s 0 0.6
 rcm   vcm_s vcm 50
-iref  vdd iref 5u
+* the bench reference has its own supply, so i(vdd) is the PGA's alone
+vref  vref 0 {vdd}
+iref  vref iref 5u
 
 * ---- control levels: normal mode, code 0 ------------------------------------
 * static sources in place of the controller, whose decode is combinational
@@ -57,7 +59,6 @@ xadcn outn topn samp sampb vdd 0 adc_input
 option method=gear reltol=1e-4
 save i(vdd)
 tran 10n 30u 0 50n
-* the reference current enters from its own source, so i(vdd) excludes it
 meas tran itrack avg i(vdd) from=15u to=20u
 meas tran iconvert avg i(vdd) from=25u to=30u
 let idd_track_ua = -itrack*1e6

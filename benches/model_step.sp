@@ -1,9 +1,11 @@
-* model_step: 0 dB full-scale step on the transistors, for measure.model
+* model_step: full-scale step on the transistors, for measure.model
 * ============================================================================
 * model_step.sp  deck template of measure.model
 * ============================================================================
 * The step and the ADC are those of the settle bench, cut short after the
-* step has settled.
+* step has settled. measure.model fills in the code's select sources, the
+* input levels of a 1 V differential output step, the run length and the
+* output file.
 .include ${header}
 ${cells}
 .include ${root}/circuits/pga.spice
@@ -15,15 +17,15 @@ vcm   vcm_s 0 0.6
 rcm   vcm_s vcm 50
 iref  vdd iref 5u
 
-* ---- control levels: normal mode, code 0 ------------------------------------
+* ---- control levels: normal mode, one code ----------------------------------
 * static sources in place of the controller, whose decode is combinational
 vhi   hi_s 0 {vdd}
 vlo   lo_s 0 0
-rs0   hi_s ctl_sel0   1k
-rs1   lo_s ctl_sel1   1k
-rs2   lo_s ctl_sel2   1k
-rs3   lo_s ctl_sel3   1k
-rs4   lo_s ctl_sel4   1k
+rs0   ${sel0} ctl_sel0   1k
+rs1   ${sel1} ctl_sel1   1k
+rs2   ${sel2} ctl_sel2   1k
+rs3   ${sel3} ctl_sel3   1k
+rs4   ${sel4} ctl_sel4   1k
 rfpo  lo_s ctl_fpos   1k
 rfne  lo_s ctl_fneg   1k
 rfco  lo_s ctl_fcom   1k
@@ -32,9 +34,9 @@ rpou  lo_s ctl_pout   1k
 rstb  lo_s ctl_strobe 1k
 rdon  lo_s ctl_done   1k
 
-* ---- signal: 1 V differential step at 1.5 us, 1 ns edge -----------------------
-vinp  inp_s 0 pwl(0 0.35 1.5u 0.35 1.501u 0.85)
-vinn  inn_s 0 pwl(0 0.85 1.5u 0.85 1.501u 0.35)
+* ---- signal: step at 1.5 us, 1 ns edge ----------------------------------------
+vinp  inp_s 0 pwl(0 ${low} 1.5u ${low} 1.501u ${high})
+vinn  inn_s 0 pwl(0 ${high} 1.5u ${high} 1.501u ${low})
 rinp  inp_s inp 50
 rinn  inn_s inn 50
 
@@ -65,7 +67,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save v(outp) v(outn)
-tran 0.1n 4u 0 0.5n
-wrdata step.dat v(outp)-v(outn)
+tran 0.1n ${stop} 0 0.5n
+wrdata ${out} v(outp)-v(outn)
 .endc
 .end

@@ -47,6 +47,11 @@ xsn outn kn en enb vdd vss pga_keeper_switch
 * 36.5 um square is 2.0 pF at nominal, the ADC's sampling capacitor
 xckp kp vss cap_cmim w=36.5u l=36.5u
 xckn kn vss cap_cmim w=36.5u l=36.5u
+* 6 Mohm from each held node to its output gives it a DC level while the
+* switch is open; the 12 us time constant moves the held sample by under
+* 0.01% in a 1 us conversion
+xrkp kp outp vss rhigh w=0.5u l=2030u b=0
+xrkn kn outn vss rhigh w=0.5u l=2030u b=0
 
 * ---- wire estimates ------------------------------------------------------------
 * One capacitor to vss per routed net: 0.1 fF per um of expected Metal2 route

@@ -26,8 +26,12 @@ STEP_BENCH = ROOT / "model" / "step_tb.sv"
 # second
 C_ADC = 2e-12
 
-# 0 dB step of the settle bench
+# steps at 1.5 us: code, each input's half step for a 1 V differential
+# output step, record length and the prefix of the printed figures; 0 dB is
+# the settle bench's step
 T_STEP = 1.5e-6
+STEPS = ((0, 0.25, 4e-6, ""),
+         (4, 0.25 / 10 ** (24 / 20), 6e-6, "code4_"))
 
 # fit
 FIT_MAX_FREQ = 50e6
@@ -344,16 +348,28 @@ def fill(template, **fields):
         raise data.MeasureError(f"{template}: bad field ({error})") from None
 
 
-def run_model(folder, params_file, iverilog, vvp):
-    (folder / "model_step.dat").unlink(missing_ok=True)
+def build_model(folder, params_file, iverilog):
     run([iverilog, "-g2012", "-Wall", "-I", str(params_file.parent), "-s",
          "step_tb", "-o", "model_step.vvp", str(MODEL), str(STEP_BENCH)],
         folder, "model_build.log")
-    run([vvp, "-n", "model_step.vvp", "+out=model_step.dat"], folder,
-        "model_step.log")
-    if not (folder / "model_step.dat").is_file():
-        raise data.MeasureError("the model wrote no model_step.dat; see "
-                                f"{folder / 'model_step.log'}")
+
+
+def run_model(folder, vvp, code, swing, stop, output):
+    (folder / output).unlink(missing_ok=True)
+    run([vvp, "-n", "model_step.vvp", f"+out={output}", f"+code={code}",
+         f"+swing={swing:.9g}", f"+end_ns={stop * 1e9:.9g}"], folder,
+        f"{pathlib.Path(output).stem}.log")
+    if not (folder / output).is_file():
+        raise data.MeasureError(f"the model wrote no {output}; see "
+                                f"{folder / pathlib.Path(output).stem}.log")
+
+
+def step_fields(code, swing, stop, output):
+    """Fields of the transistor step template for one code."""
+    fields = {f"sel{k}": "hi_s" if k == code else "lo_s" for k in range(5)}
+    fields.update(low=f"{0.6 - swing:.9g}", high=f"{0.6 + swing:.9g}",
+                  stop=f"{stop:.9g}", out=output)
+    return fields
 
 
 # ----------------------------------------------------------------------
@@ -429,23 +445,29 @@ def main(argv=None):
     if args.params:
         pathlib.Path(args.params).write_text(text, encoding="utf-8")
 
-    # transistors and model, same step
-    simulate(folder, "model_step",
-             fill(STEP, header=header, cells=includes), args.simulator,
-             ("step.dat",))
-    run_model(folder, params_file, args.iverilog, args.vvp)
-    transistor_ns, transistor_slew = settling_ns(str(folder / "step.dat"))
-    model_ns, model_slew = settling_ns(str(folder / "model_step.dat"))
+    # transistors and model, same steps
+    build_model(folder, params_file, args.iverilog)
+    figures = []
+    for code, swing, stop, prefix in STEPS:
+        name = f"{prefix or 'code0_'}step"
+        simulate(folder, name,
+                 fill(STEP, header=header, cells=includes,
+                      **step_fields(code, swing, stop, f"{name}.dat")),
+                 args.simulator, (f"{name}.dat",))
+        run_model(folder, args.vvp, code, swing, stop, f"model_{name}.dat")
+        transistor_ns, transistor_slew = settling_ns(str(folder / f"{name}.dat"))
+        model_ns, model_slew = settling_ns(str(folder / f"model_{name}.dat"))
+        figures += [(f"{prefix}settle_err_pct", error_pct(model_ns, transistor_ns)),
+                    (f"{prefix}model_settle_ns", model_ns),
+                    (f"{prefix}transistor_settle_ns", transistor_ns),
+                    (f"{prefix}model_slew_ns", model_slew),
+                    (f"{prefix}transistor_slew_ns", transistor_slew)]
 
     f_c, margin = crossover(fit, C_ADC)
-    data.report([("settle_err_pct", error_pct(model_ns, transistor_ns)),
-                 ("fc_zero_ratio", f_c / params["F_Z"]),
+    data.report(figures +
+                [("fc_zero_ratio", f_c / params["F_Z"]),
                  ("fc_mhz", f_c / 1e6),
                  ("pm_deg", margin),
-                 ("model_settle_ns", model_ns),
-                 ("transistor_settle_ns", transistor_ns),
-                 ("model_slew_ns", model_slew),
-                 ("transistor_slew_ns", transistor_slew),
                  ("fit_rms", rms),
                  ("a0_db", 20 * math.log10(params["A0"])),
                  ("p1_hz", params["F_P1"]),

@@ -1,5 +1,5 @@
 // ============================================================================
-// step_tb.sv  -  0 dB full-scale step of the model
+// step_tb.sv  -  full-scale step of the model at one code
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -8,12 +8,15 @@
 module step_tb;
 
     // ---- stimulus as in the transistor step -------------------------------------
-    // 1 V differential step at 1.5 us with a 1 ns edge, ADC tracking from 1 us
+    // step at 1.5 us with a 1 ns edge, ADC tracking from 1 us; +code, +swing
+    // (each input's half step, V) and +end_ns select the case, 0 dB by default
     localparam real T_STEP_NS = 1500.0;
     localparam real T_SAMP_NS = 1000.0;
-    localparam real T_END_NS  = 4000.0;
     localparam real T_SAVE_NS = 1400.0;
     localparam real SAVE_NS   = 0.5;
+
+    integer code;
+    real    swing, end_ns;
 
     real  vdd, inp, inn, vcm, force_p, force_n;
     real  outp, outn, tp_p, tp_n;
@@ -31,14 +34,22 @@ module step_tb;
     );
 
     initial begin
+        if (!$value$plusargs("code=%d", code))
+            code = 0;
+        if (!$value$plusargs("swing=%f", swing))
+            swing = 0.25;
+        if (!$value$plusargs("end_ns=%f", end_ns))
+            end_ns = 4000.0;
+        if (code < 0 || code > 4 || swing <= 0.0 || end_ns <= T_STEP_NS)
+            $fatal(1, "step_tb: bad +code, +swing or +end_ns");
         vdd      = `PGA_MODEL_VDD;
         vcm      = 0.6;
         force_p  = 0.6;
         force_n  = 0.6;
-        inp      = 0.35;
-        inn      = 0.85;
+        inp      = 0.6 - swing;
+        inn      = 0.6 + swing;
         adc_samp = 1'b0;
-        sel      = 5'b00001;
+        sel      = 5'b00001 << code;
     end
 
     // input edge
@@ -47,8 +58,8 @@ module step_tb;
         #(T_STEP_NS - T_SAMP_NS);
         repeat (10) begin
             #0.1;
-            inp = inp + 0.05;
-            inn = inn - 0.05;
+            inp = inp + swing / 5.0;
+            inn = inn - swing / 5.0;
         end
     end
 
@@ -61,7 +72,7 @@ module step_tb;
             $fatal(1, "step_tb: cannot write %s", file_name);
         $fdisplay(file, "time v");
         #(T_SAVE_NS);
-        while ($realtime < T_END_NS) begin
+        while ($realtime < end_ns) begin
             $fdisplay(file, "%.6e %.9e", $realtime * 1e-9, outp - outn);
             #(SAVE_NS);
         end

@@ -220,3 +220,29 @@ def test_crossover_refuses_a_loop_that_never_crosses():
            "R_OUT": 1e3, "C_OUT": 0.0, "F_Z2": 1e12, "F_P4": 1e12}
     with pytest.raises(data.MeasureError):
         model.crossover(fit, 1e-15)
+
+
+def test_step_fields_select_one_code():
+    fields = model.step_fields(4, 0.015774, 6e-6, "code4_step.dat")
+    assert [fields[f"sel{k}"] for k in range(5)] == ["lo_s"] * 4 + ["hi_s"]
+    assert float(fields["low"]) == pytest.approx(0.584226)
+    assert float(fields["high"]) == pytest.approx(0.615774)
+    assert float(fields["stop"]) == pytest.approx(6e-6)
+    assert fields["out"] == "code4_step.dat"
+
+
+def test_steps_give_a_one_volt_output_step():
+    # each input moves by twice its half step, both inputs together by four
+    for code, swing, _, _ in model.STEPS:
+        gain = 10 ** (6 * code / 20)
+        assert 4 * swing * gain == pytest.approx(1.0)
+
+
+def test_step_template_takes_every_field():
+    text = model.fill(model.STEP, header="h.spice", cells="",
+                      **model.step_fields(0, 0.25, 4e-6, "code0_step.dat"))
+    assert "rs0   hi_s ctl_sel0" in text and "rs4   lo_s ctl_sel4" in text
+    assert "pwl(0 0.35 1.5u 0.35 1.501u 0.85)" in text
+    assert "wrdata code0_step.dat" in text
+    with pytest.raises(data.MeasureError):
+        model.fill(model.STEP, header="h.spice", cells="")
