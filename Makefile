@@ -145,8 +145,10 @@ plots:
 	python3 doc/plots.py
 
 # ---- datasheet runs ------------------------------------------------------------
-# Output swing and supply current at the five corners, beyond the sign-off rows
+# Output swing, supply current and the open-input margins at the five corners,
+# and the input common-mode range at ss_cold, beyond the sign-off rows
 .PHONY: datasheet-runs
 
 datasheet-runs: rtl layout
-	signoff sim doc/datasheet.toml swing current --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+	signoff sim doc/datasheet.toml swing current openin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+	signoff sim doc/datasheet.toml icmr --corner ss_cold
