@@ -146,9 +146,11 @@ plots:
 
 # ---- datasheet runs ------------------------------------------------------------
 # Output swing, supply current and the open-input margins at the five corners,
-# and the input common-mode range at ss_cold, beyond the sign-off rows
+# the input common-mode range at ss_cold, and the code change and overload
+# recovery on the transistors at tt and ss_hot, beyond the sign-off rows
 .PHONY: datasheet-runs
 
 datasheet-runs: rtl layout
 	signoff sim doc/datasheet.toml swing current openin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 	signoff sim doc/datasheet.toml icmr --corner ss_cold
+	signoff sim doc/datasheet.toml recover --corner tt,ss_hot
