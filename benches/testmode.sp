@@ -18,7 +18,14 @@ iref  vdd iref pwl(0 0 1u 5u)
 
 * ---- controller inputs ---------------------------------------------------------
 * reset held for 8 us in test mode (idle state) while the bias starts
-vclk  clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+*
+* The clock is the 10 MHz pulse with 1 ns edges written as a function of time.
+* A pulse source makes each edge a breakpoint, which costs about 20 time points
+* a clock; this one sets none, so its edges reach the controller at the first
+* time point past each crossing, at most one maximum step late.
+.param tclk=100n tedge=1n
+.func clkwave(phase) {min(1, max(0, min(phase, tclk/2 + tedge - phase)/tedge))}
+bclk  clk_s 0 v = {vdd}*clkwave(time - tclk*floor(time/tclk))
 rclk  clk_s ctl_clk 1k
 vrst  rst_s 0 pwl(0 0 8u 0 8.001u {vdd})
 rrst  rst_s ctl_rst_n 1k
@@ -66,12 +73,18 @@ radc   adc_s adc_samp 1k
 xadcp outp topp samp sampb vdd 0 adc_input
 xadcn outn topn samp sampb vdd 0 adc_input
 
-.tran 5n {tdone + 5.2u} 0 10n
+* maximum step 20 ns, below the controller's 25 ns output delay (ctrl.spice),
+* and at least two time points in each half clock
+.tran 5n {tdone + 5.2u} 0 20n
 
 .control
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* convabsstep above the supply lets a bridge input take a clock edge in one
+* Newton step, and xtrtol keeps the usual truncation tolerance of 7, which
+* XSPICE otherwise cuts to 1 for any deck with a code model
+option method=gear reltol=1e-4 klu convabsstep=2
+set xtrtol=7
 save v(tp_p) v(tp_n) v(strobe) v(outp) v(outn) v(done)
 run
 wrdata testmode.dat v(tp_p)-v(tp_n) v(strobe)
