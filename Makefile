@@ -3,6 +3,7 @@
 # ============================================================================
 
 IVERILOG ?= iverilog
+comma    := ,
 BUILD    ?= build
 
 RTL_SOURCES := rtl/pga_ctrl.sv
@@ -76,13 +77,18 @@ flow:
 	python3 flow/run.py
 
 # ---- model parameters --------------------------------------------------------
-# Typical-corner parameters of the real-number model for the sequencer bench
-# and chip-level simulation, written by the model bench
+# Parameters of the real-number model at each sign-off corner, written by the
+# model bench into model/CORNER/; the sequencer bench and the records take tt
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
 .PHONY: model-params
 
 model-params: rtl layout
-	signoff sim signoff/pga.toml model --corner tt
-	cp build/signoff/pga.sim.model/spec/model/tt/pga_model_params.svh model/tt/
+	signoff sim signoff/pga.toml model --corner $(subst $(eval) ,$(comma),$(CORNERS))
+	@for corner in $(CORNERS); do \
+	    mkdir -p model/$$corner; \
+	    cp build/signoff/pga.sim.model/spec/model/$$corner/pga_model_params.svh model/$$corner/ || exit 1; \
+	done
 
 # ---- model records -----------------------------------------------------------
 # Long runs of the model at typical, too slow for CI, each printing its figures
@@ -130,8 +136,7 @@ model-settling:
 	        --band 1m --prefix overload.
 
 # ---- datasheet plots ---------------------------------------------------------
-# Pictures from the model, loop, noise and mismatch testmode runs at tt. The
-# runs take about 30 minutes, most of it the twelve testmode samples.
+# Pictures from the model, loop, noise and mismatch testmode runs at tt
 .PHONY: plots plot-runs
 
 plot-runs: rtl layout

@@ -806,3 +806,45 @@ OTA's inner nodes saturate with the output. Recovery from twice full scale at
 24 dB then takes 1.68 us instead of 2.25 us (``make model-settling``), and the 0 dB
 step, which never reaches the limit, is unchanged at 565.5 ns. The transistors'
 recovery was not simulated.
+
+38. Time reversal with a digital clock
+======================================
+
+A testmode run clocked by a d_osc straight into the controller (10 ns maximum step)
+stopped with "time reversal (5.295e-05->5.294956181e-05) in Icarus Shim VPI" at
+52.95 us, as fneg rose (standalone ngspice run of the testmode deck at tt, 94.9 s).
+d_cosim runs Icarus only once an analog step has been accepted: a 40 us record with
+the pulse clock rejected 542 time points and a whole run with the breakpoint-free
+clock of note 39 rejected 3139, with no reversal. The exception is a controller
+output that appears more than d_cosim's delay (then 1 ns) before the end of a step.
+d_cosim then cuts the step back to the output time plus a third of the delay, and if
+that shorter step is rejected again, the next try ends before the time that Icarus
+has already reached. With the pulse clock the steps near an edge were a fraction of
+a nanosecond, so it never happened there. The controller's outputs now leave 25 ns
+after the edge (``delay=25n`` in ``benches/common/ctrl.spice``), longer than the
+largest time step of any bench that includes it (20 ns in testmode, 5 ns in
+function), so d_cosim never cuts a step back and every output lands exactly 25 ns
+after the edge that Icarus saw. A d_osc run with a 12 ns delay and a 10 ns step ran
+through without a reversal (standalone at tt, 99.4 s).
+
+39. Test-mode run time without clock breakpoints
+================================================
+
+The 83 testmode runs took about 280 of the 350 CPU-minutes of a clean-clone CI run,
+about 200 s each, because every edge of the 10 MHz pulse source was a breakpoint that
+cut the time step (note 13). The clock is now a behavioural source with the same
+wave and 1 ns edges behind the same 1 kohm. It sets no breakpoints, so an edge reaches
+the controller at the first time point after its crossing, at most one 20 ns step
+late, and every strobe stays in its clock period (24 to 44 ns later than before, of
+which 25 ns is the output delay of note 38). A clock edge taken within one step then
+cost about six Newton iterations, because XSPICE moves a bridge input by about 0.1 V
+per iteration, and ``convabsstep=2`` lifts that limit. ``set xtrtol=7`` restores the
+usual truncation tolerance, which XSPICE cuts to 1 in any deck with a code model, and
+KLU saves about 7% more. A nominal run now takes 50 to 53 s of CPU time at tt, ss_hot,
+ff_cold and ff_hot against 199 to 208 s, and the twelve ss_cold samples with the
+nominal run took 50.1 s a run against 207 s (``signoff sim signoff/pga.toml testmode``
+with ``-j 1``, user time, extracted core, before and after on the same commit). No
+gain reading moved by more than 0.00016 dB at tt and ss_hot, the offset and ring
+figures agree, and over the twelve ss_cold samples the largest change was
+0.000155 dB (gain_0db's 3-sigma band 0.03469 to 0.03473 dB).
+
