@@ -38,10 +38,13 @@ XMb3  r1   vbn  vss vss sg13_lv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5
 
 * ---- input cascode gate ----------------------------------------------------
 * Mq2 copies an input device at vcm, so q follows the tail node over
-* corners; the rhigh drop of 130 mV gives the pair its Vds
+* corners, and the rppd drop gives the pair its Vds. The gain peaks near
+* vbnc1 = 0.82 V at every corner, a plateau of about 30 mV at 85 C. rppd
+* holds the drop to 10% over its corners, where rhigh moved vbnc1 by 70 mV
+* and cost 6 dB at slow MOS with best-case resistors, 85 C
 XMq1  q     vbn   vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMq2  vdd   vcm   q   vss sg13_lv_nmos w=1.67u l=2u as=0.57p ad=0.57p ps=4.02u pd=4.02u
-XRq   sq3   q     vss rhigh w=0.5u l=48u b=0
+XRq   sq3   q     vss rppd w=0.5u l=360u b=0
 XMq3  vbnc1 vbnc1 sq3 vss sg13_lv_nmos w=1.07u l=0.5u as=0.36p ad=0.36p ps=2.82u pd=2.82u
 XMq4  vbnc1 vbp   vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

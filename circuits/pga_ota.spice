@@ -30,9 +30,14 @@ XMt1  tail1 vbn vss vss sg13_lv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u 
 * the largest term at node 1, by four at the same gm
 XM3a  n1a cm1 vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=8.16p ad=4.56p ps=50.72u pd=25.52u
 XM3b  n1b cm1 vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=8.16p ad=4.56p ps=50.72u pd=25.52u
-* 2 Mohm each, about the PMOS load's own ro
-XRcm1a n1a cm1 vss rhigh w=0.5u l=680u b=0
-XRcm1b n1b cm1 vss rhigh w=0.5u l=680u b=0
+* 4 Mohm each, twice the PMOS load's own ro, so node 1 keeps its gain at
+* 85 C and best-case rhigh. Each is two pieces in series, as it is drawn in
+* segments, so that the model does not lump half its capacitance on node 1.
+* 8 Mohm at node 1 put a notch below 0 dB in the common-mode loop at ss_cold
+XRcm1a1 n1a m1a1 vss rhigh w=0.5u l=680u b=0
+XRcm1a2 m1a1 cm1 vss rhigh w=0.5u l=680u b=0
+XRcm1b1 n1b m1b1 vss rhigh w=0.5u l=680u b=0
+XRcm1b2 m1b1 cm1 vss rhigh w=0.5u l=680u b=0
 
 * ---- stage 2: common-source PMOS -------------------------------------------
 * 12.4 uA a side, more than half the tail, so node 2 follows the whole tail
@@ -47,23 +52,23 @@ XM5b  n2b n1b vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u p
 * with the low cascode source that the 0.35 V output swing allows
 XM6a  n2a cm2 s6a vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
 XM6b  n2b cm2 s6b vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XRcm2a n2a cm2 vss rhigh w=0.5u l=340u b=0
-XRcm2b n2b cm2 vss rhigh w=0.5u l=340u b=0
+* 2 Mohm each, for the same reason as at node 1
+XRcm2a n2a cm2 vss rhigh w=0.5u l=680u b=0
+XRcm2b n2b cm2 vss rhigh w=0.5u l=680u b=0
 * same degeneration as the driver, so the pair stays a 1:1 mirror
-XRs6a s6a vss vss rppd w=1u l=12u b=0
-XRs6b s6b vss vss rppd w=1u l=12u b=0
+XRs6a s6a vss vss rppd w=1u l=22u b=0
+XRs6b s6b vss vss rppd w=1u l=22u b=0
 
 * ---- stage 3: cascoded common-source output --------------------------------
 * driver mirrors the stage-2 load 1:1, 12 uA a side
 XM7a  c3a n2a s7a vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
 XM7b  c3b n2b s7b vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
-* 3.2 kohm cuts the driver's gm by a third and part of its spread over
+* 5.7 kohm cuts the driver's gm by about half and much of its spread over
 * temperature, so the same crossover takes a larger Rc against a smaller
-* Cc2, and the stage-2 and stage-3 noise seen at the input falls with it.
-* 5.3 kohm leaves too little stage-3 gain with the output near the rail,
-* and the 24 dB code then settles 0.16 dB short at ss_hot
-XRs7a s7a vss vss rppd w=1u l=12u b=0
-XRs7b s7b vss vss rppd w=1u l=12u b=0
+* Cc2, with less Cc2 plate capacitance on n2 and za2, and the stage-2 and
+* stage-3 noise seen at the input falls with it
+XRs7a s7a vss vss rppd w=1u l=22u b=0
+XRs7b s7b vss vss rppd w=1u l=22u b=0
 * wide short cascode keeps c3 low so the output reaches 0.35 V
 XM8a  outn vbnc c3a vss sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 XM8b  outp vbnc c3b vss sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
@@ -75,23 +80,26 @@ XM9b  outp vcmfb vdd vdd sg13_lv_pmos w=7.1u l=1u as=2.41p ad=2.41p ps=14.88u pd
 * ---- compensation: Cc2 and Rc across stage 2 -------------------------------
 * Rc is a triode NMOS biased from a replica of the stage-1 load, whose
 * resistance scales as 1/gm2 over temperature and process; Rc - 1/gm2 then
-* also scales as 1/gm, which holds crossover's spread down. Rc is 12.3 kohm
-* at tt, about twice 1/gm2, so a tracking error is not magnified much. The
+* also scales as 1/gm, which holds crossover's spread down. Rc is 14.9 kohm
+* at tt, 2.3 times 1/gm2, so a tracking error is not magnified much. The
 * rppd part is highest at the slow corners, where crossover is lowest
 XMza  n1a vrc za1 vss sg13_lv_nmos w=5.15u l=1u as=1.75p ad=1.75p ps=10.98u pd=10.98u
 XMzb  n1b vrc zb1 vss sg13_lv_nmos w=5.15u l=1u as=1.75p ad=1.75p ps=10.98u pd=10.98u
-XRza  za1 za2 vss rppd w=1u l=10u b=0
-XRzb  zb1 zb2 vss rppd w=1u l=10u b=0
-* 15.8 pF a side puts the Rc zero near 1.7 MHz at tt. 16.6 pF left the 0 dB
-* step 0.07% short at 700 ns at ss_hot with the drawn core's wiring. n2 takes
-* the top plate, so the bottom plate's capacitance to substrate is on za2
-XCc2a n2a za2 cap_cmim w=102.5u l=102.5u
-XCc2b n2b zb2 cap_cmim w=102.5u l=102.5u
+XRza  za1 za2 vss rppd w=1u l=20u b=0
+XRzb  zb1 zb2 vss rppd w=1u l=20u b=0
+* 11.5 pF a side puts the Rc zero near 1.6 MHz at tt and 1.35 MHz at
+* ss_hot. A lower zero buys margin at ff_cold but leaves a larger slow
+* residue at 700 ns: 12.4 pF gave 0.095% at ss_hot on the schematic. n2
+* takes the top plate, so the bottom plate's capacitance to substrate is
+* on za2
+XCc2a n2a za2 cap_cmim w=87.5u l=87.5u
+XCc2b n2b zb2 cap_cmim w=87.5u l=87.5u
 
 * ---- compensation: Cc1 into the stage-3 cascode, same half -----------------
-* 0.5 pF; each extra 0.1 pF lowers crossover by about 1%, which trims it
-* into the 3.5 to 7 MHz window at both ss_hot and ff_cold
-XCc1a n1a c3a cap_cmim w=18u l=18u
-XCc1b n1b c3b cap_cmim w=18u l=18u
+* 1.2 pF; each extra 0.1 pF lowers crossover by about 1% and adds about
+* 0.35 deg at ff_cold. 1.4 pF left 0.07% of the 0 dB step at 700 ns at
+* ss_hot
+XCc1a n1a c3a cap_cmim w=27.9u l=27.9u
+XCc1b n1b c3b cap_cmim w=27.9u l=27.9u
 
 .ends pga_ota

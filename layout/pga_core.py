@@ -459,14 +459,14 @@ def ota_rows():
     ], tie="vss", under=True)
 
     rppd_row = Row("r", [
-        Chain("rppd", 1, 12, 1, "s6a", "vss"), Chain("rppd", 1, 12, 1, "s7a", "vss"),
-        Chain("rppd", 1, 12, 1, "s7b", "vss"), Chain("rppd", 1, 12, 1, "s6b", "vss"),
-        Chain("rppd", 1, 10, 1, "za1", "za2"), Chain("rppd", 1, 10, 1, "zb1", "zb2"),
+        Chain("rppd", 1, 22, 1, "s6a", "vss"), Chain("rppd", 1, 22, 1, "s7a", "vss"),
+        Chain("rppd", 1, 22, 1, "s7b", "vss"), Chain("rppd", 1, 22, 1, "s6b", "vss"),
+        Chain("rppd", 1, 20, 1, "za1", "za2"), Chain("rppd", 1, 20, 1, "zb1", "zb2"),
     ])
 
     rhigh_row = Row("r", [
-        Chain("rhigh", 0.5, 680, 16, "n1a", "cm1"), Chain("rhigh", 0.5, 680, 16, "n1b", "cm1"),
-        Chain("rhigh", 0.5, 340, 8, "n2a", "cm2"), Chain("rhigh", 0.5, 340, 8, "n2b", "cm2"),
+        Chain("rhigh", 0.5, 1360, 32, "n1a", "cm1"), Chain("rhigh", 0.5, 1360, 32, "n1b", "cm1"),
+        Chain("rhigh", 0.5, 680, 16, "n2a", "cm2"), Chain("rhigh", 0.5, 680, 16, "n2b", "cm2"),
     ])
 
     # PMOS loads ABBA, stage 2 ABBA, output loads side by side
@@ -483,9 +483,9 @@ def ota_rows():
     # Cc2 nets do. Cc2 is two units a side (MIM.g allows 5625 um2 a unit) on
     # one bottom plate, and that plate is za2: its 100 fF to substrate costs
     # the same phase margin there as on n2 but less crossover at ss_hot.
-    caps = Row("c", [Mim(18, 18, "n1a", "c3a"), Space(6), Mim(18, 18, "n1b", "c3b"),
-                     Space(6), MimBank(51.25, 102.5, 2, "n2a", "za2"),
-                     Space(6), MimBank(51.25, 102.5, 2, "n2b", "zb2")])
+    caps = Row("c", [Mim(27.9, 27.9, "n1a", "c3a"), Space(6), Mim(27.9, 27.9, "n1b", "c3b"),
+                     Space(6), MimBank(43.75, 87.5, 2, "n2a", "za2"),
+                     Space(6), MimBank(43.75, 87.5, 2, "n2b", "zb2")])
     return [input_row, stage_row, rppd_row, rhigh_row, pmos_row, caps]
 
 
