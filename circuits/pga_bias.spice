@@ -19,10 +19,13 @@ XMp1  vbp  vbp  vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.6
 
 * ---- cascode gate ----------------------------------------------------------
 * self-cascode stack: Mc1 matches the output cascode's density, and Mc2 in
-* triode lifts it by the 0.15 to 0.2 V that the stage-3 driver needs
+* triode lifts it by the 0.2 to 0.3 V that the stage-3 driver and the 70 mV
+* across its degeneration need. L = 4 um left the driver at its saturation
+* edge at a 0.35 V output and the full-scale common-mode error at 10.2 mV at
+* ff_cold
 XMp2  vbnc vbp  vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMc1  vbnc vbnc sc1 vss sg13_lv_nmos w=2.9u l=0.5u as=0.99p ad=0.99p ps=6.48u pd=6.48u
-XMc2  sc1  vbnc vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc2  sc1  vbnc vss vss sg13_lv_nmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- Rc replica ------------------------------------------------------------
 * Mr1 copies the stage-1 PMOS load at its density, so r1 sits at the node-1
