@@ -848,3 +848,68 @@ gain reading moved by more than 0.00016 dB at tt and ss_hot, the offset and ring
 figures agree, and over the twelve ss_cold samples the largest change was
 0.000155 dB (gain_0db's 3-sigma band 0.03469 to 0.03473 dB).
 
+40. DC gain lost at 85 C and 1.08 V
+===================================
+
+At slow MOS with best-case resistors, 85 C and 1.08 V the input pair sat in triode
+(Vds 74 mV against a vdsat of 139 mV, gds 52 uS against gm 189 uS), because the rhigh
+drop that set vbnc1 fell to 97 mV, and node 1 (about 225 kohm) and node 2 (about
+140 kohm) each had their 2 and 1 Mohm sense resistors in parallel (operating point of
+the openloop bench at x_ss_bcs_hot, schematic). The gain peaks near vbnc1 = 0.82 V at
+every corner, so the drop is now an rppd (10% over its corners, where rhigh moved
+vbnc1 by 70 mV), and the sense resistors are 4 and 2 Mohm. DC gain went from 76.6 to
+83.5 dB at x_ss_bcs_hot and from 79.7 to 84.3 dB at x_ff_hot_lv (openloop bench,
+extracted core). Only 258 mV separates the tail from node 1 at x_ss_bcs_hot, less
+than the two saturation voltages, so the pair and its cascode still sit about 15 mV
+under vdsat there. The row is met, but that headroom is the structure's limit.
+
+41. A notch in the common-mode loop
+===================================
+
+With 8 Mohm sense resistors at node 1 and 4 Mohm at node 2 the local common-mode
+loops resonated near 110 kHz, and the output common-mode loop gain dipped to
+-8.5 dB there (loop bench at ss_cold, schematic). At 4 and 2 Mohm the loop gain falls
+smoothly.
+
+42. A long rhigh lumps its capacitance on node 1
+================================================
+
+A single 2720 um rhigh device in the schematic puts half its capacitance on node 1,
+which cost 2.1 degrees at ff_cold. The drawn resistor is extracted as separate
+segments, so the schematic writes it as two pieces in series, which recovered
+1.3 degrees (loop bench at ff_cold, schematic).
+
+43. A lower Rc zero against the slow residue
+============================================
+
+The margin at ff_cold grows as the Rc zero falls, but the slow residue at ss_hot grows
+faster: Cc2 of 90 um square gave 56.98 degrees converting and a residue of 0.0565%
+(extracted), and Cc1 of 1.4 and 1.6 pF gave 0.072 and 0.135% (schematic), against the
+0.05% row. The zero was kept near 1.35 MHz at ss_hot, and the margin came from
+5.7 kohm of stage-3 degeneration with a larger Rc (14.9 kohm at tt), a smaller Cc2
+(11.5 pF) and Cc1 of 1.2 pF. The converting margin at ff_cold is 56.05 degrees against
+53.7 before, and 57.37 degrees tracking (loop bench at all five corners, extracted
+core). The plan's 57-degree target (stretch rows pm_target_tracking and
+pm_target_converting) is missed by 0.95 degree in the converting state at ff_cold
+alone. With 20 fF added to each OTA input, for gates still to come, ff_cold gives 56.33
+and 55.00 degrees (loop bench on a copy with the capacitors added, extracted core).
+The largest loss left is the input-node pole, with about 296 fF at ff_cold. A smaller
+input pair would help but moves the offset and noise rows, and was not tried.
+
+44. Cc2 plates in the extracted margin
+======================================
+
+The extracted capacitances of za2 (84 fF), n2 (70 fF) and za1, added to the
+schematic, cost 3.1 degrees at ff_cold (loop bench, schematic with the capacitors
+added). The smaller Cc2 of note 43 lowers them.
+
+45. Degeneration and the full-scale common-mode error
+=====================================================
+
+With 5.7 kohm of degeneration the stage-3 driver sat at its saturation edge at a
+0.35 V output, and the full-scale common-mode error at ff_cold rose from 8.4 to
+10.2 mV (cmsweep bench, extracted). Mc2 of the bias at L = 5 um lifts vbnc by about
+30 mV, which brings it back to 8.8 mV. Start-up at ss_cold takes 14.2 us against
+6.3 us before, because the 4 Mohm sense resistors slow the local common-mode loops
+(startup bench, extracted, row limit 20 us).
+
