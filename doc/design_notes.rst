@@ -913,3 +913,24 @@ With 5.7 kohm of degeneration the stage-3 driver sat at its saturation edge at a
 6.3 us before, because the 4 Mohm sense resistors slow the local common-mode loops
 (startup bench, extracted, row limit 20 us).
 
+46. A slow common-mode tail after the 24 dB kick
+================================================
+
+With the 4 and 2 Mohm sense resistors of note 40, the conversion bench's error at the
+sample after a 24 dB kick rose from 0.98 to 2.68 mV at ss_hot, against 1 mV (conversion
+bench at all five corners, extracted core). The schematic of the same OTA gave
+0.30 mV, and the extracted record showed a wander of about 1 mV lasting several
+microseconds after each kick. The extraction held 11.3 fF from cm1 to outn against
+2.8 fF to outp, because the layout script placed cm1's track beside the last track of
+half a in the PMOS row's channel, and cm2 sat nearer outp than outn in the stage-2
+row's channel. Each output step thus put a common-mode charge on the sense nodes,
+which now recover in microseconds, and a full-scale output turns part of that into a
+differential error. Adding 8.5 fF from cm1 to outn and 5 fF from cm2 to outp to the
+schematic reproduced the miss (2.35 mV at ss_hot, schematic). A capacitor of 1 pF from
+cm1 to vdd did not help (2.44 mV), and 0.25 pF across each sense resistor cured the
+tail (0.93 mV) but cost about 4 degrees at ff_cold. The layout script now places the
+common-mode sense tracks in the middle of the quiet nets with the extra room that the
+compensation nets get, which leaves 2.3 and 1.3 fF from cm1 to outn and outp, 2.2 and
+2.5 fF from cm2, and an error of 0.71 mV at ss_hot and 0.54 mV or less at the other
+corners (conversion bench, extracted core).
+

@@ -37,6 +37,8 @@ STEPS = ((0, 0.25, 4e-6, ""),
 FIT_MAX_FREQ = 50e6
 FIT_RMS_LIMIT = 0.25
 FIT_ROUNDS = 6
+# a zero within this log ratio of a pole counts as half of a doublet
+DOUBLET = math.log(1.25)
 SIMPLEX_ITERATIONS = 3000
 SIMPLEX_TOL = 1e-7
 
@@ -180,11 +182,29 @@ def fit_loop(sweeps):
         raise data.MeasureError(f"loop-gain fit error {rms:.3g} rms in "
                                 f"log(T), over the limit {FIT_RMS_LIMIT}")
 
-    # the two zeros and the two high poles are interchangeable in T(s), so
-    # the lower zero is taken as the Rc zero
-    fit["F_Z"], fit["F_Z2"] = sorted((fit["F_Z"], fit["F_Z2"]))
-    fit["F_P3"], fit["F_P4"] = sorted((fit["F_P3"], fit["F_P4"]))
-    return fit, rms
+    return name_zeros(fit), rms
+
+
+def name_zeros(fit):
+    """The Rc zero as F_Z, and the higher poles in order.
+
+    The two zeros and the two higher poles are interchangeable in T(s). The
+    Rc zero is the lower zero, unless that one nearly cancels a higher pole:
+    the fit may spend its spare pair on a doublet, which then says nothing of
+    the compensation.
+    """
+    result = dict(fit)
+    zeros = sorted((fit["F_Z"], fit["F_Z2"]))
+    poles = sorted((fit["F_P3"], fit["F_P4"]))
+
+    def doublet(zero):
+        return min(abs(math.log(zero / pole)) for pole in poles) < DOUBLET
+
+    if doublet(zeros[0]) and not doublet(zeros[1]):
+        zeros.reverse()
+    result["F_Z"], result["F_Z2"] = zeros
+    result["F_P3"], result["F_P4"] = poles
+    return result
 
 
 def crossover(fit, c_load, start=1e3, stop=1e9):

@@ -246,3 +246,28 @@ def test_step_template_takes_every_field():
     assert "wrdata code0_step.dat" in text
     with pytest.raises(data.MeasureError):
         model.fill(model.STEP, header="h.spice", cells="")
+
+
+def test_rc_zero_is_not_half_of_a_doublet():
+    # spare pair at 300 kHz, Rc zero at 1.9 MHz, in both orders
+    fit = dict(TRUE, F_Z=0.315e6, F_P3=0.2995e6, F_Z2=1.93e6, F_P4=22e6)
+    for named in (fit, dict(fit, F_Z=1.93e6, F_Z2=0.315e6)):
+        result = model.name_zeros(named)
+        assert result["F_Z"] == pytest.approx(1.93e6)
+        assert result["F_Z2"] == pytest.approx(0.315e6)
+        assert (result["F_P3"], result["F_P4"]) == (0.2995e6, 22e6)
+
+
+def test_rc_zero_is_the_lower_zero_without_a_doublet():
+    fit = dict(TRUE, F_Z=60e6, F_Z2=1.7e6, F_P3=200e6, F_P4=14e6)
+    result = model.name_zeros(fit)
+    assert (result["F_Z"], result["F_Z2"]) == (1.7e6, 60e6)
+    assert (result["F_P3"], result["F_P4"]) == (14e6, 200e6)
+
+
+def test_rc_zero_found_in_a_fit_with_a_low_doublet():
+    # a nearly cancelling pair below crossover changes the loop gain by under
+    # 2%, so the fit may place its spare pair there
+    truth = dict(TRUE, F_Z2=0.315e6, F_P4=0.2995e6)
+    fit, _ = model.fit_loop(loads(truth))
+    assert fit["F_Z"] == pytest.approx(TRUE["F_Z"], rel=0.1)
