@@ -934,3 +934,43 @@ compensation nets get, which leaves 2.3 and 1.3 fF from cm1 to outn and outp, 2.
 2.5 fF from cm2, and an error of 0.71 mV at ss_hot and 0.54 mV or less at the other
 corners (conversion bench, extracted core).
 
+47. Model fit spending its spare pair on a doublet
+==================================================
+
+After the OTA retune the model bench's fit placed its spare zero and pole as a nearly
+cancelling pair near 0.3 MHz, below crossover. At tt the row model_zero_place then took
+that zero as the Rc zero and read 14.9 against 2 to 5, and at ss_hot the model's 0 dB
+step kept a tail of 0.7 per mille for a microsecond, so model_settling read 19.8%
+against 15% (model bench at all five corners, extracted core). The sweeps carry no such
+doublet that the transistors' step shows. The fit now pays for a higher pole or second
+zero below half the crossover, which leaves its rms error unchanged (0.015 at tt,
+0.021 at ss_hot), and a zero within 25% of a fitted pole is never taken as the Rc
+zero. model_settling is 0.9 to 5.1%, model_settling_24db 0.3 to 3.7% and
+model_zero_place 2.38 to 3.11 over the five corners (model bench, extracted core).
+
+48. Recovered singular matrices without the global shunt
+========================================================
+
+With the 1 Tohm shunt gone from every node (finding R27), the first Newton try of some
+operating points finds a singular matrix on a middle node of a long extracted rhigh
+chain, which gmin stepping then solves ("Warning: singular matrix: check node
+xota.net_154_4_182_94" in the model bench at ff_hot, and in the loop bench at ss_hot
+and the conversion bench at ff_hot). The model and poles commands failed every run
+whose log held "singular matrix". They now pass such a warning only when gmin or
+source stepping completes within the next three lines, and any other singular matrix,
+error or aborted run still fails them. The keeper's held nodes have a 6 Mohm rhigh to
+their outputs in place of the shunt, which moves a held sample by under 0.01% in a
+1 us conversion.
+
+49. Error of the next sample after a 24 dB kick
+===============================================
+
+The conversion bench runs 1 us conversion and 1 us track cycles at 24 dB and changes
+the input by full scale at the start of a track phase, so the keeper still holds the
+old sample when it closes 1 us later. The kick is then 0.90 to 0.98 V differential
+(kick_step_mv), and the sample after the next 1 us of conversion and 1 us of track is
+compared with the settled sample 6 us later, for both directions of the change. The OTA
+as first drawn gave 0.18 to 0.98 mV over the corners. The retuned OTA of note 43 gave
+2.68 mV at ss_hot, and with the layout of note 46 0.10 to 0.71 mV (row kick_24db,
+conversion bench at all five corners, extracted core).
+

@@ -37,6 +37,8 @@ STEPS = ((0, 0.25, 4e-6, ""),
 FIT_MAX_FREQ = 50e6
 FIT_RMS_LIMIT = 0.25
 FIT_ROUNDS = 6
+# weight of a higher pole or the second zero below half the crossover
+BELOW_CROSSOVER = 10.0
 # a zero within this log ratio of a pole counts as half of a doublet
 DOUBLET = math.log(1.25)
 SIMPLEX_ITERATIONS = 3000
@@ -144,6 +146,7 @@ def fit_loop(sweeps):
     if len(crossing) == 0:
         raise data.MeasureError("the loop gain does not cross unity")
     f_c = freq[crossing[0]]
+    floor = f_c / 2
 
     def fitter(names):
         def unpack(vector):
@@ -151,7 +154,12 @@ def fit_loop(sweeps):
 
         def cost(vector):
             fit = unpack(vector)
-            total = 0.0
+            # the higher poles and the second zero belong above crossover;
+            # below it a nearly cancelling pair fits small wiggles of the
+            # sweep and leaves a slow tail in the model's step
+            total = sum(math.log(floor / fit[name]) ** 2 * BELOW_CROSSOVER
+                        for name in ("F_P3", "F_Z2", "F_P4")
+                        if name in fit and fit[name] < floor)
             for freq, response, c_load in usable:
                 with np.errstate(all="ignore"):
                     error = np.log(loop_gain(freq, fit, c_load) / response)
@@ -350,10 +358,10 @@ def simulate(folder, name, text, simulator, outputs):
     (folder / f"{name}.sp").write_text(text, encoding="utf-8")
     log_path = run(shlex.split(simulator) + ["-b", f"{name}.sp"], folder,
                    f"{name}.log")
-    for number, line in enumerate(
-            log_path.read_text(encoding="utf-8", errors="replace").splitlines(), 1):
-        if poles.FATAL.search(line):
-            raise data.MeasureError(f"{log_path}: line {number}: {line.strip()}")
+    failure = poles.log_failure(log_path.read_text(encoding="utf-8",
+                                                   errors="replace"))
+    if failure:
+        raise data.MeasureError(f"{log_path}: line {failure[0]}: {failure[1]}")
     for output in outputs:
         if not (folder / output).is_file():
             raise data.MeasureError(f"{name}.sp wrote no {output}; see "

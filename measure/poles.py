@@ -40,6 +40,25 @@ PATH_LIMIT = 64
 FATAL = re.compile(r"^\s*error|simulation\(s\) aborted|simulation interrupted|"
                    r"doanalyses|timestep too small|singular matrix",
                    re.IGNORECASE)
+# A singular matrix on the first Newton try of an operating point, which
+# gmin or source stepping then solves, is not a failed run. Without a global
+# shunt it is met on the middle nodes of long extracted rhigh chains.
+RECOVERED = re.compile(r"^\s*warning: singular matrix", re.IGNORECASE)
+STEPPED = re.compile(r"stepping completed", re.IGNORECASE)
+
+
+def log_failure(text):
+    """First line of an ngspice log that shows a failed run, or None."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
+        if not FATAL.search(line):
+            continue
+        if RECOVERED.search(line):
+            following = [later for later in lines[number:] if later.strip()][:3]
+            if any(STEPPED.search(later) for later in following):
+                continue
+        return number, line.strip()
+    return None
 
 
 # ----------------------------------------------------------------------
@@ -639,10 +658,9 @@ def simulate(folder, text, simulator):
 
     data.run_logged(shlex.split(simulator) + ["-b", str(deck_path)], folder,
                     log_path)
-    for number, line in enumerate(
-            log_path.read_text(encoding="utf-8", errors="replace").splitlines(), 1):
-        if FATAL.search(line):
-            raise data.MeasureError(f"{log_path}: line {number}: {line.strip()}")
+    failure = log_failure(log_path.read_text(encoding="utf-8", errors="replace"))
+    if failure:
+        raise data.MeasureError(f"{log_path}: line {failure[0]}: {failure[1]}")
 
 
 # ----------------------------------------------------------------------

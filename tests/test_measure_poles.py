@@ -495,3 +495,29 @@ def test_command_device_not_found_fails(capsys, tmp_path):
                    netlist=netlist)
     assert "resistor branches" in failure(capsys, args)
     assert not (tmp_path / "run" / "poles.sp").exists()
+
+
+def test_log_singular_matrix_solved_by_stepping_passes():
+    text = ("Note: Starting dynamic gmin stepping\n"
+            "Warning: singular matrix:  check node xota.net_1\n\n"
+            "Note: Starting dynamic gmin stepping\n"
+            "Note: Dynamic gmin stepping completed\n")
+    assert poles.log_failure(text) is None
+
+
+def test_log_singular_matrix_left_unsolved_fails():
+    text = ("Warning: singular matrix:  check node xota.net_1\n\n"
+            "Note: Starting dynamic gmin stepping\n"
+            "Warning: Dynamic gmin stepping failed\n"
+            "Note: Starting source stepping\n")
+    assert poles.log_failure(text) == (1, "Warning: singular matrix:  check node xota.net_1")
+    assert poles.log_failure("Warning: singular matrix:  check node x\n") == (
+        1, "Warning: singular matrix:  check node x")
+
+
+def test_log_errors_fail_whatever_follows():
+    text = ("Note: Dynamic gmin stepping completed\n"
+            "Error: singular matrix at node x\n"
+            "Note: Dynamic gmin stepping completed\n")
+    assert poles.log_failure(text)[0] == 2
+    assert poles.log_failure("op simulation(s) aborted\n")[0] == 1
