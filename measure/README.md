@@ -37,7 +37,7 @@ The columns and figures of each command are listed below.
 | settle | time, v | `--t-step`, `--tol` 0.001, `--final-window` 50e-9, `--until`, `--residue-at`, `--band` | settle_ns, slew_ns, linear_ns, residue_pct |
 | loopgain | freq, re, im of L | | pm_deg, fc_mhz, gm_db |
 | gains | time, v(tp_p) - v(tp_n), strobe | `--vdd`, `--window` | gain0_err_db to gain24_err_db, offset_mv, with `--window` dev_STATE_mv and out_dev_mv |
-| startup | time, outp, outn, vcm | `--t0`, `--band` 0.010 | start_us |
+| startup | time, outp, outn, vcm | `--t0`, `--band` 0.010, `--reach` 0.100, `--tail` 0.1 | start_us, settled_cm_mv |
 | ringing | time, v (and a logic gate with `--edge-vdd`) | `--from`, `--to`, `--edge-vdd` | ring_mv |
 | function | code, vin, vout | | gain_err_db |
 | thd | time, v | `--freq`, `--periods`, `--harmonics` 9 | thd_db |
