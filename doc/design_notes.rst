@@ -974,3 +974,33 @@ as first drawn gave 0.18 to 0.98 mV over the corners. The retuned OTA of note 43
 2.68 mV at ss_hot, and with the layout of note 46 0.10 to 0.71 mV (row kick_24db,
 conversion bench at all five corners, extracted core).
 
+50. Common-mode error under mismatch
+====================================
+
+The common-mode loop's DDA pairs (4 um x 1 um) sit behind 780k/220k dividers, so each
+pair's offset reaches the outputs about 4.5 times larger, and the loop's DC gain is
+only about 7.8 at idle (0.1 uA into each output moved the common mode by 1.22 mV,
+against 10.7 mV with the loop open). The OTA's and the bias's own mismatch alone gave
+about 3.5 mV sigma. Three designs were tried against 10 mV at 3 sigma of 12 samples
+(cmsweep bench at tt, ss_hot and ss_cold, extracted core unless stated):
+
+1. Averaging sense: two 1 Mohm rhigh from the outputs to one node, one 8 um x 4 um
+   pair against vcm, nine filtered copies of its diode for DC gain. 7.69 mV at
+   ss_cold, but the block then has no differential-difference pairs, which the
+   specification names, and the full-scale 0 dB step dipped the output common mode
+   by 44 mV with a slow tail, so slow_residue read 0.064% at ss_hot against 0.05%
+   (0.093% without 25 fF across each sense resistor, which in turn pulled crossover to
+   3.517 MHz). Dropped.
+2. DDA pairs of 16 um x 8 um behind 700k/300k dividers, seven copies, tail and sink
+   units of 1.91 um x 2 um. 47.1 mV at ss_cold (samples 3.9 to 35.0 mV, sigma
+   10.3 mV), 20.6 mV worst at tt. The small tail and sink units set the mismatch.
+3. As 2 with units of 4.6 um x 8 um: 14.4 mV at tt (schematic), but the 8 um units
+   do not track the 2 um bias diode, and the nominal error moved from +41 mV at ss_cold
+   to -44 mV at ff_hot (extracted). Stacks of four 2 um devices still moved it by 17 mV.
+
+Dividers of 500k/500k steered the pairs (-45 mV at full scale, tt, schematic), and
+100 kohm of source degeneration lowered the full-scale loop gain from 13.9 to 11.5 dB.
+The signed-off loop stays in place, and the row cm_error_mismatch is on the pending
+list with its figure. A local 8 um reference for the tail and sink units, fed from one
+2 um unit, is the next thing to try, at the cost of its current.
+

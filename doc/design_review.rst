@@ -8,7 +8,10 @@ models of the OTA, and ran no circuit simulation, so the figures in the failing-
 column are their estimates. The plan was then fixed, and a second review of the fixed
 plan added R12 and R13. A third review, of revision 3 with the first cut's figures,
 added R14 to R16. R17 to R19 were found while the controller's own bench and flow
-were built, and were not part of a review.
+were built, and were not part of a review. A review of the signed-off design before
+tape-out, with three short simulations of the reviewer's own, and a review of the
+plan's fourth revision raised R20 to R28; the later findings of that review belong to
+the 32 dB code, power-down and the chopped mode, which are not built yet.
 
 1. Findings
 ===========
@@ -248,3 +251,86 @@ built is on the pending list.
      - None in the logic. The datasheet requires hold to stay constant through a
        sequence, as a tester program keeps it.
      - Not covered by a bench.
+   * - R20
+     - serious
+     - The differential margin was 55.3 degrees at ff_cold with the ADC tracking and
+       53.7 degrees with the keeper's 2 pF while the ADC converts, the same 2 pF that
+       the specification's 55 degrees assumes. Each 10 fF more on the OTA input
+       costs about 0.5 degree.
+     - Row pm_noload_dm raised from 45 to 55 degrees. Stage-3 degeneration of
+       5.7 kohm with a larger Rc, Cc2 of 11.5 pF and Cc1 of 1.2 pF (design note 43).
+       Stretch rows at 57 degrees in both states as the design target.
+     - loop bench at every corner (rows pm_differential, pm_noload_dm,
+       pm_target_tracking and pm_target_converting, extracted core), and one run at
+       ff_cold with 20 fF more on each input (design note 43).
+   * - R21
+     - serious
+     - DC gain was 79.7 dB at fast MOS, 85 C, 1.08 V and 76.6 dB at slow MOS with
+       best-case resistors, 85 C, 1.08 V. The common-mode sense resistors of stages
+       1 and 2 were of the order of the loads' output resistance, and the input
+       pair's drain voltage rested on an rhigh drop.
+     - Sense resistors of 4 and 2 Mohm, and an rppd drop for the pair's cascode
+       gate (design note 40).
+     - openloop bench at every corner (row dc_gain, extracted core) and at the six
+       crossings (``make crossings``, design note 30).
+   * - R22
+     - serious
+     - Mismatch in the common-mode loop's small devices, behind 4.5:1 dividers, gave
+       about 9 mV sigma of output common-mode error, and a third of the samples never
+       entered the start-up bench's 10 mV band about vcm. Only the gain and offset
+       rows saw mismatch.
+     - cmsweep, startup and function run 12 mismatch samples at tt, ss_hot and
+       ss_cold, and start-up is taken against each output's own settled value. No
+       common-mode loop tried so far holds 10 mV at 3 sigma with
+       differential-difference pairs (design note 50); the row is open.
+     - rows cm_error_mismatch (on the pending list), startup_mismatch and
+       function_mismatch (cmsweep, startup and function benches, extracted core).
+   * - R23
+     - serious
+     - Every bench drives the inputs through 50 ohm, which costs 0.06 dB at 24 dB, and
+       neither the source resistance, the input common-mode range nor the margin
+       with open inputs was stated.
+     - The datasheet gives the source resistance for 0.01 dB at each code, the OTA
+       gain over the input common mode, and the margins with both inputs open and
+       2 pF on each pin. Open inputs are not a supported state.
+     - datasheet runs: openin bench at every corner, icmr bench at ss_cold
+       (``make datasheet-runs``).
+   * - R24
+     - serious
+     - At 24 dB the keeper's kick after a full-scale change is about 930 LSB, and
+       only the 0 dB kick was a row.
+     - A conversion bench with 1 us conversion and 1 us track cycles at 24 dB and a
+       full-scale change. The slow common-mode tail that the retuned OTA's layout
+       added was removed in the layout script (design note 46).
+     - conversion bench at every corner (row kick_24db, 1 mV, extracted core).
+   * - R25
+     - serious
+     - Only the 0 dB step compared the model with the transistors, and the model's
+       parameters were written for tt alone, while the datasheet's code table,
+       code change and overload recovery came from the model.
+     - The model bench compares a 1 V output step at 24 dB as well, ``make
+       model-params`` writes parameters for every corner, and the code change and
+       overload recovery are also simulated on the transistors at tt and ss_hot.
+     - model bench at every corner (rows model_settling and model_settling_24db);
+       recover bench (``make datasheet-runs``).
+   * - R26
+     - minor
+     - The current bench's iref source drew its 5 uA from the same vdd, so
+       supply_current counted the bench reference that the row excludes.
+     - iref from its own supply in the current bench.
+     - current bench (row supply_current).
+   * - R27
+     - minor
+     - A 1 Tohm shunt on every node, set for the keeper's floating capacitors, could
+       hide a truly floating node elsewhere.
+     - A 6 Mohm rhigh from each held keeper node to its output, and no global shunt
+       (design note 48).
+     - every bench's operating point in the sign-off run.
+   * - R28
+     - serious
+     - A tracking resistor across the keeper gate would form a doublet near 0.5 MHz
+       in the track phase and leave about 0.5% of a 0 dB step at 700 ns.
+     - No tracking resistor. The keeper's kick is a cost of the high codes' track
+       time, held by R24's row.
+     - settle bench (row slow_residue) and conversion bench (row kick_24db).
+
