@@ -4,8 +4,10 @@
 .include benches/common/ctrl.spice
 
 * ---- supplies and references -------------------------------------------------
-* supply and reference ramp up from zero, so the operating point is the
-* unpowered one, and the first code starts 6 us later, after start-up
+* supply and reference ramp up from zero, and the run starts from every node
+* at zero (uic), the unpowered state; the first code starts 6 us later. An
+* operating point at zero supply has floating islands at -40 C, whose only
+* path to ground is off-state leakage.
 .param t0=6u
 vdd   vdd 0 pwl(0 0 1u {vdd})
 vcm   vcm_s 0 0.6
@@ -79,7 +81,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save v(inp) v(inn) v(outp) v(outn)
-tran 2n 36u 0 5n
+tran 2n 36u 0 5n uic
 linearize v(inp) v(inn) v(outp) v(outn)
 let vind = v(inp)-v(inn)
 let voutd = v(outp)-v(outn)

@@ -9,8 +9,8 @@
 .param tdone={8u + (1 + 48*hold)*100n}
 
 * ---- supplies and references -------------------------------------------------
-* supply and reference ramp up from zero, so the operating point is the
-* unpowered one and every node starts from a known state
+* supply and reference ramp up from zero, and the run starts from every node
+* at zero (uic), the unpowered state, as the function bench does
 vdd   vdd 0 pwl(0 0 1u {vdd})
 vcm   vcm_s 0 0.6
 rcm   vcm_s vcm 50
@@ -75,7 +75,7 @@ xadcn outn topn samp sampb vdd 0 adc_input
 
 * maximum step 20 ns, below the controller's 25 ns output delay (ctrl.spice),
 * and at least two time points in each half clock
-.tran 5n {tdone + 5.2u} 0 20n
+.tran 5n {tdone + 5.2u} 0 20n uic
 
 .control
 set wr_singlescale

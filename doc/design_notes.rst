@@ -455,156 +455,156 @@ marked.
    * - pga_ota
      - dc_gain (dB)
      - >= 80
-     - 97.62
-     - 79.65 (missed)
-     - 92.67
-     - 76.64 (missed)
-     - 93.88
-     - 85.89
+     - 98.63
+     - 84.3
+     - 94.37
+     - 83.52
+     - 95.77
+     - 84.67
    * - pga_ota
      - pm_differential (deg)
      - >= 55
-     - 60.35
-     - 61.61
-     - 73.73
-     - 63.95
-     - 59.04
-     - 63.06
+     - 63.54
+     - 62.4
+     - 79.53
+     - 65.94
+     - 63.66
+     - 65.47
    * - pga_ota
      - pm_common_mode (deg)
      - >= 45
-     - 79.55
-     - 93.05
-     - 99.32
-     - 96.22
-     - 78.67
-     - 92.41
+     - 85.82
+     - 92.04
+     - 98.65
+     - 94.87
+     - 85.67
+     - 93.54
    * - pga_ota
      - crossover (MHz)
      - >= 3.5 and <= 7
-     - 5.624
-     - 3.835
-     - 4.821
-     - 3.053 (missed)
-     - 5.279
-     - 4.182
+     - 5.642
+     - 4.206
+     - 5.117
+     - 3.63
+     - 5.479
+     - 4.142
    * - pga_ota
      - pm_6db (deg)
      - >= 45
-     - 62.44
-     - 62.32
-     - 67.65
-     - 62.84
-     - 59.72
-     - 64.96
+     - 64.58
+     - 61.87
+     - 71.71
+     - 63.3
+     - 63.57
+     - 65.87
    * - pga_ota
      - pm_12db (deg)
      - >= 45
-     - 63.74
-     - 63.07
-     - 62.33
-     - 62.68
-     - 59.89
-     - 66.22
+     - 64.84
+     - 61.35
+     - 64.75
+     - 61.38
+     - 62.85
+     - 65.71
    * - pga_ota
      - pm_18db (deg)
      - >= 45
-     - 62.66
-     - 64.35
-     - 58.86
-     - 64.36
-     - 58.69
-     - 66.35
+     - 62.89
+     - 61.33
+     - 59.94
+     - 61.09
+     - 60.66
+     - 64.81
    * - pga_ota
      - pm_24db (deg)
      - >= 45
-     - 62.09
-     - 68.07
-     - 58.95
-     - 69
-     - 58.81
-     - 68.02
+     - 61.6
+     - 63.9
+     - 58.85
+     - 64.08
+     - 59.76
+     - 65.84
    * - pga_ota
      - pm_force_24db (deg)
      - >= 60
-     - 65.74
-     - 58.16 (missed)
-     - 63.37
-     - 56.88 (missed)
-     - 65.25
-     - 62.17
+     - 66.11
+     - 59.28 (missed)
+     - 64.55
+     - 58.72 (missed)
+     - 66.33
+     - 62.12
    * - pga_ota
      - pm_noload_dm (deg)
-     - >= 45
-     - 58.68
-     - 61.19
-     - 62.95
-     - 62.46
-     - 56.92
-     - 61.92
+     - >= 55
+     - 61.72
+     - 61.51
+     - 67.83
+     - 63.29
+     - 61.26
+     - 63.73
    * - pga_ota
      - gm_outputs_open (dB)
      - >= 6
-     - 13.38
-     - 18.45
-     - 15.31
-     - 19.33
-     - 13.73
-     - 15.54
+     - 10.87
+     - 14.37
+     - 12.13
+     - 14.68
+     - 10.95
+     - 13.01
    * - pga_ota
      - pm_noload_cm (deg)
      - >= 45
-     - 80.26
-     - 92.97
-     - 92.09
-     - 95.32
-     - 79.36
-     - 92.42
+     - 85.91
+     - 91.39
+     - 93.3
+     - 93.41
+     - 85.74
+     - 92.62
    * - pga_cmfb
      - cm_error (mV)
      - <= 10
-     - 10.49 (missed)
-     - 8.829
-     - 4.537
-     - 6.665
-     - 7.245
-     - 5.917
+     - 9.464
+     - 6.633
+     - 4.076
+     - 5.435
+     - 7.28
+     - 3.734
    * - pga_cmfb
      - cm_gain_fullscale (dB)
      - >= 6
      - 13.13
-     - 9.022
-     - 10.2
-     - 8.497
-     - 12.24
-     - 10.18
+     - 8.794
+     - 10.24
+     - 8.263
+     - 12.3
+     - 9.964
    * - pga_cmfb
      - pm_cm_fullscale (deg)
      - >= 45
-     - 99.14
-     - 109.3
-     - 110
-     - 110.9
-     - 102.2
-     - 113.3
+     - 101.6
+     - 104.8
+     - 107.1
+     - 106.9
+     - 105.1
+     - 108.9
    * - pga_bias
      - startup (us)
      - <= 20
-     - 6.091
-     - 2.733
-     - 3.244
-     - 2.886
-     - 6.293
-     - 5.504
+     - 12.96
+     - 5.143
+     - 7.507
+     - 5.382
+     - 13.55
+     - 9.634
    * - pga_ladder
      - ladder_ratio (dB)
      - <= 0.005
-     - 0.000807
-     - 0.000927
-     - 0.001598
-     - 0.0008654
-     - 0.0008105
-     - 0.002526
+     - 0.000759
+     - 0.0009901
+     - 0.001544
+     - 0.0009286
+     - 0.000748
+     - 0.002593
    * - pga_testbus
      - switch_tap (kohm)
      - <= 10
@@ -653,75 +653,78 @@ marked.
    * - pga_keeper
      - settling (ns)
      - <= 1000
-     - 588.6
-     - 515
-     - 544.4
-     - 718
-     - 496.6
-     - 645.9
+     - 599.3
+     - 627.6
+     - 571.3
+     - 701.7
+     - 529.2
+     - 616.2
    * - pga_keeper
      - settle_slew (ns)
      - <= 250
+     - 190.6
+     - 184.5
+     - 202.4
+     - 207.1
      - 186.6
-     - 192.1
-     - 206.3
-     - 220.2
-     - 185
-     - 193
+     - 191.8
    * - pga_keeper
      - settle_linear (ns)
      - <= 550
-     - 402
-     - 322.9
-     - 338.1
-     - 497.8
-     - 311.7
-     - 452.9
+     - 408.6
+     - 443.1
+     - 368.9
+     - 494.6
+     - 342.6
+     - 424.3
    * - pga_keeper
      - slow_residue (%)
      - <= 0.05
-     - 0.02298
-     - 0.02608
-     - 0.02767
-     - 0.1245 (missed)
-     - 0.003279
-     - 0.05443 (missed)
+     - 0.02668
+     - 0.04206
+     - 0.03249
+     - 0.1038 (missed)
+     - 0.00489
+     - 0.0152
    * - pga_keeper
      - settle_kick (ns)
      - <= 1000
-     - 527.4
-     - 469.3
-     - 514.6
-     - 556.3
-     - 362.7
-     - 640.8
+     - 536.5
+     - 443.6
+     - 429.5
+     - 534
+     - 438
+     - 535.6
    * - pga_keeper
      - keeper_delay (ns)
      - >= 1
-     - 3.323
-     - 3.399
-     - 4.201
-     - 5.29
+     - 3.318
+     - 3.401
+     - 4.2
+     - 5.292
      - 2.819
-     - 3.895
+     - 3.9
    * - pga_keeper
      - settle_reconnect (ns)
      - <= 1000
-     - 522.6
-     - 436.4
-     - 526.4
-     - 598.2
-     - 402.9
-     - 634.7
+     - 532.6
+     - 528.3
+     - 452
+     - 575.5
+     - 447.3
+     - 557.2
 
 .. crossings table end
 
-Every block works at every crossing, and five rows miss there, all at 85 C and
-1.08 V or at -40 C and 1.32 V: dc_gain (76.6 and 79.7 dB), crossover (3.05 MHz),
-pm_force_24db (56.9 and 58.2 degrees), cm_error (10.5 mV) and slow_residue (0.125
-and 0.054%). Each stands on the pending list with its figure. The tap gate's 4.4
-kohm at -40 C is judged against the 2.5 kohm that only 85 C must meet, and holds
-its 10 kohm row.
+The table is that of the retuned OTA (notes 40 to 46) with the signed-off
+common-mode loop. Every block works at every crossing. dc_gain (83.5 dB or more),
+crossover (3.63 MHz or more) and cm_error (9.46 mV or less), which missed at the
+first run of the crossings (76.6 dB, 3.05 MHz and 10.5 mV), are now met there. Two
+rows still miss, both at 85 C and 1.08 V: pm_force_24db (59.3 degrees at fast MOS and
+58.7 degrees at slow MOS with best-case passives, against 60) and slow_residue
+(0.104% at slow MOS with best-case passives, against 0.05%). Each stands on the
+pending list with its figure. The tap gate's 4.4 kohm at -40 C is judged against the
+2.5 kohm that only 85 C must meet, and holds its 10 kohm row.
 
 31. Transient fallback in the common-mode sweep
 ===============================================
@@ -1003,4 +1006,20 @@ Dividers of 500k/500k steered the pairs (-45 mV at full scale, tt, schematic), a
 The signed-off loop stays in place, and the row cm_error_mismatch is on the pending
 list with its figure. A local 8 um reference for the tail and sink units, fed from one
 2 um unit, is the next thing to try, at the cost of its current.
+
+51. Operating point at zero supply without the shunt
+====================================================
+
+The function and testmode benches ramp the supply from zero, so their operating point
+is taken with the supply at zero. Without the global shunt of note 48, at -40 C the
+rhigh sense chains with the nodes around them form islands whose only path to ground
+is off-state leakage. One function sample at ss_cold then failed gmin and source
+stepping ("singular matrix: check node xpga.xota.net_69_6_182_94"), fell back to
+ngspice's transient operating point, and its transient had not finished after
+11 minutes (function bench, 12 samples at tt, ss_hot and ss_cold, extracted core; the
+36 runs took 5546 CPU-seconds). Both benches now start their transient from every
+node at zero (uic), which is the unpowered state that the ramp assumes, as the
+startup bench already did. The twelve ss_cold samples and the nominal run then took
+436 CPU-seconds for the function bench (all met, 0.027 dB worst) and 709 for the
+testmode bench (gain rows 0.055 dB and offset 4.54 mV at 3 sigma, all met).
 
