@@ -60,7 +60,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save v(outp) v(outn)
-tran 0.5n 14u 0 2n
+tran 0.5n 18u 0 2n
 wrdata recover.dat v(outp)-v(outn)
 .endc
 .end

@@ -113,7 +113,10 @@ to 7 select 24 dB. The table below gives each code's tap, input resistance and
 settling. The tap position and the input resistance come from the model bench's
 ladder run at tt (``signoff sim signoff/pga.toml model --corner tt``, schematic
 ladder), the input resistance being the tap's share of the ladder, R_in = x R_ladder
-with R_ladder = 120.2 kohm per side. The settling times are those of the model
+with R_ladder = 120.2 kohm per side. A source resistance Rs in series with each
+input lowers the gain by 20 log10(1 + Rs/R_in), and the column gives the Rs that
+costs 0.01 dB, R_in (10^(0.01/20) - 1). The benches drive the inputs through 50 ohm,
+which costs 0.06 dB at 24 dB. The settling times are those of the model
 (``make model-settling``, typical-corner parameters), for a step that takes the
 output from -0.5 to +0.5 V differential with the ADC tracking.
 
@@ -124,44 +127,73 @@ output from -0.5 to +0.5 V differential with the ADC tracking.
      - Gain (dB)
      - Tap position x
      - Input resistance per side (kohm)
-     - 0.1% settling, model (ns)
+     - Source resistance for 0.01 dB (ohm)
+     - 0.1% settling, model alone (ns)
    * - 0
      - 0
      - 0.49998
      - 60.1
+     - 69
      - 565
    * - 1
      - 6
      - 0.33386
      - 40.1
+     - 46
      - 513
    * - 2
      - 12
      - 0.20077
      - 24.1
+     - 28
      - 843
    * - 3
      - 18
      - 0.11182
      - 13.4
+     - 15
      - 1115
    * - 4
      - 24
      - 0.05935
      - 7.1
+     - 8.2
      - 1557
 
-Only the 0 dB step is specified, and only there is the model held against the
-transistors (section 7). The higher codes settle more slowly because the loop's
-crossover falls with the feedback factor.
+Only the 0 dB step is specified. The model is held against the transistors at 0 and
+24 dB (section 7), and the settling of codes 1 to 3 comes from the model alone. The
+higher codes settle more slowly because the loop's crossover falls with the feedback
+factor.
 
-A change of code with the input held at 25 mV settles to 0.1% of the output change
-in 1535 ns from 0 to 24 dB and in 461 ns from 24 to 0 dB. After an input at twice
-full scale at 24 dB, which drives the outputs to the model's supply limit, the
-outputs return within 1 mV of their final value 1.68 us after the input returns to
-zero. Both come from ``make model-settling``. The model holds its internal states
-while the output is at its limit, and the transistors' recovery was not simulated,
-so the recovery figure is an estimate.
+The table below gives a change of code with 25 mV held at the input, and the recovery
+from an input at twice full scale at 24 dB (126 mV differential for 1 us, which drives
+the outputs to their limits) once the input returns to zero. The transistor figures
+come from the recover bench (``make datasheet-runs``, extracted core) and the model's
+from ``make model-settling`` with the typical-corner parameters. The code changes
+settle to 0.1% of the output change and the recovery to within 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Transistors, tt (ns)
+     - Transistors, ss_hot (ns)
+     - Model alone, tt (ns)
+   * - Code 0 to 4
+     - 1809
+     - 1923
+     - MODEL_UP
+   * - Code 4 to 0
+     - 400
+     - 495
+     - MODEL_DOWN
+   * - Recovery from twice full scale at 24 dB
+     - 2568
+     - 3070
+     - MODEL_OVERLOAD
+
+The model holds its internal states while the output is at its limit, and so
+recovers sooner than the transistors.
 
 4. Keeper and ADC timing
 ========================

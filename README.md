@@ -131,25 +131,19 @@ Each command does all of its set-up on a fresh machine of this kind.
 | Drawn core: GDS of pga_ota and pga_cmfb under `build/layout/` | `make layout` |
 | Controller's self-checking bench around the model and its reset test | `make seq` |
 | Controller through the stock OpenROAD flow, route violations and slack at both corners | `make flow` |
-| Model parameters at typical into `model/tt/pga_model_params.svh` | `make model-params` |
+| Model parameters at every corner into `model/CORNER/pga_model_params.svh` | `make model-params` |
 | Model records: settling at each code, code change and overload | `make model-settling` |
 | Model records: linearity, 10 kHz spectrum, track and convert sequence | `make model-records` |
-| Runs behind the datasheet's plots, at tt (about 30 minutes) | `make plot-runs` |
+| Runs behind the datasheet's plots, at tt | `make plot-runs` |
 | Datasheet plots from those runs | `make plots` |
-| Output swing and supply current at the five corners, for the datasheet | `make datasheet-runs` |
+| Datasheet runs: swing, current and open-input margins at the five corners, input range at ss_cold, code change and overload recovery at tt and ss_hot | `make datasheet-runs` |
 | Shortest bench of each block at the corner crossings, written into the design notes | `make crossings` |
 | Tests: builds everything, runs the measurement tests and every sign-off configuration | `bash .ci/run` |
 
 `.ci/run` installs the Python packages it uses (pytest, numpy, matplotlib) and then runs
 `make check`, which builds the controller for ngspice and the drawn core, runs
 `python3 -m pytest -q tests` and `signoff run` on every configuration in `signoff/`,
-and prints `signoff/pending`. The clean-clone run behind the results table (commit
-681ea4d) took 59 minutes on 8 cores and a later one (commit 8bee509) 50 minutes, over
-the 30-minute aim, because the binding gain rows need hold = 32 (Design notes, section
-24). Most of it goes to the 83 testmode runs (12 mismatch samples at each corner, 30
-at tt and the nominal runs), each of which simulates 167 us and took 3.5 minutes
-alone at ff_cold. The model bench, the controller's flow and their faults added
-about 8 minutes.
+and prints `signoff/pending`. CI TIME PLACEHOLDER
 
 ## 3. Sign-off
 
@@ -157,12 +151,16 @@ The project needs `signoff`, the sign-off command installed on the machine. It
 runs every bench of `signoff/pga.toml` at the corners and mismatch samples of the
 locked limits in `signoff/pga.limits.toml`, and `signoff/pga_core.toml` checks the
 drawn core for DRC, LVS and extraction with one row on each drawn block. Its last
-line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that
-every failing item is on the pending list. This revision ends in SIGNOFF PASS for
-both configurations. Its pending list holds the project's own open items: five rows
-missed at the corner crossings outside the sign-off corners, three targets of the
-plan, and one operating point reached through ngspice's fallback (section 10 of the
-datasheet).
+line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is on the pending list, and is not a sign-off. This revision ends
+in SIGNOFF OPEN for `signoff/pga.toml`, whose one failing row, cm_error_mismatch (the
+output common-mode error at 3 sigma of the mismatch samples), stands on the pending
+list with its figure and the three designs tried (design note 50), and in SIGNOFF
+PASS for `signoff/pga_core.toml`. The pending list also holds the project's own open
+items: two rows missed at the corner crossings outside the sign-off corners, four
+targets of the plan, one operating point reached through ngspice's fallback, and the
+parts of the plan not built yet (the 32 dB code, power-down, the chopped mode and
+the layouts of the other blocks).
 
 The project also needs ngspice 45 with its Icarus bridge (`ivlng`), Icarus
 Verilog 13, Python 3, KLayout's Python module (in `$PYTHON_EXE`), Magic and netgen
@@ -188,7 +186,7 @@ The files of the design are listed below.
 | `tb/` | the controller's self-checking bench around the model, and its reset test |
 | `flow/` | ORFS configuration, constraints and script of the controller's flow |
 | `model/pga_model.sv` | real-number model of the whole PGA |
-| `model/tt/pga_model_params.svh` | typical-corner model parameters, written by `make model-params` |
+| `model/CORNER/pga_model_params.svh` | model parameters of each sign-off corner, written by `make model-params`; the sequencer bench and the records take `model/tt/` |
 | `model/step_tb.sv`, `model/records/` | model benches of the model bench and of the long records |
 | `layout/pga_core.py` | klayout.db script drawing pga_ota and pga_cmfb from the kit's PCells |
 | `layout/rules.py` | the project's own check of LU.b and the wide-metal spacing rules |
