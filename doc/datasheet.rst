@@ -134,31 +134,31 @@ output from -0.5 to +0.5 V differential with the ADC tracking.
      - 0.49998
      - 60.1
      - 69
-     - 565
+     - 516
    * - 1
      - 6
      - 0.33386
      - 40.1
      - 46
-     - 513
+     - 660
    * - 2
      - 12
      - 0.20077
      - 24.1
      - 28
-     - 843
+     - 837
    * - 3
      - 18
      - 0.11182
      - 13.4
      - 15
-     - 1115
+     - 1350
    * - 4
      - 24
      - 0.05935
      - 7.1
      - 8.2
-     - 1557
+     - 1873
 
 Only the 0 dB step is specified. The model is held against the transistors at 0 and
 24 dB (section 7), and the settling of codes 1 to 3 comes from the model alone. The
@@ -182,15 +182,15 @@ settle to 0.1% of the output change and the recovery to within 1 mV.
    * - Code 0 to 4
      - 1809
      - 1923
-     - MODEL_UP
+     - 1862
    * - Code 4 to 0
      - 400
      - 495
-     - MODEL_DOWN
+     - 413
    * - Recovery from twice full scale at 24 dB
      - 2568
      - 3070
-     - MODEL_OVERLOAD
+     - 2005
 
 The model holds its internal states while the output is at its limit, and so
 recovers sooner than the transistors.
@@ -733,13 +733,14 @@ simulates the blocks at each corner for them: an operating point with the input
 pair's gm and current, two loop-gain sweeps of the OTA with the ladder as load, one
 with the ADC's 2 pF and one with the keeper's capacitor added, which separate the
 output pole from the load, and short runs of the ladder, keeper and test bus alone.
-It fits the loop gain, writes the parameters as an include file, runs the 0 dB step
-of the settle bench on the transistors and on the model, and prints both settling
-times. ``make model-params`` writes the typical corner's file into
-``model/tt/pga_model_params.svh``, which the controller's bench and chip-level
-simulation use. The table below gives the model bench's figures at the five corners
-(``signoff sim signoff/pga.toml model``, the OTA and common-mode loop simulated from
-their extracted layout). The sign-off run of section 6 gave the same figures. The
+It fits the loop gain, writes the parameters as an include file, runs a 1 V
+differential output step at 0 dB (the settle bench's step) and at 24 dB on the
+transistors and on the model, and prints the settling times. ``make model-params``
+writes each corner's file into ``model/CORNER/pga_model_params.svh``; the
+controller's bench and the records take the typical corner's. The table below gives
+the model bench's figures at the five corners (``signoff sim signoff/pga.toml model``
+on commit 902b057, the OTA and common-mode loop simulated from their extracted
+layout). The
 crossover and margin are those of the model's fitted loop gain with the ADC
 tracking.
 
@@ -747,9 +748,12 @@ tracking.
    :header-rows: 1
 
    * - Corner
-     - Transistors (ns)
-     - Model (ns)
-     - Difference (%)
+     - 0 dB, transistors (ns)
+     - 0 dB, model (ns)
+     - 0 dB difference (%)
+     - 24 dB, transistors (ns)
+     - 24 dB, model (ns)
+     - 24 dB difference (%)
      - DC gain (dB)
      - Dominant pole (Hz)
      - Rc zero (MHz)
@@ -757,60 +761,77 @@ tracking.
      - Margin (deg)
      - Tail current (uA)
    * - tt
-     - 527
-     - 566
-     - 7.3
-     - 91.1
-     - 654
-     - 1.71
-     - 4.73
-     - 60.3
+     - 490.8
+     - 515.7
+     - 5.1
+     - 1839
+     - 1872
+     - 1.8
+     - 92.5
+     - 605
+     - 1.84
+     - 4.7
+     - 63.7
      - 19.7
    * - ss_cold
-     - 474
-     - 523
-     - 10.3
-     - 95.7
-     - 460
-     - 2.11
-     - 4.93
-     - 76.4
+     - 516.4
+     - 537.8
+     - 4.1
+     - 1784
+     - 1850
+     - 3.7
+     - 96.7
+     - 431
+     - 2.01
+     - 5.32
+     - 84.0
      - 18.5
    * - ss_hot
-     - 646
-     - 668
-     - 3.5
-     - 85.3
-     - 854
-     - 1.46
-     - 3.63
-     - 67.0
+     - 615.2
+     - 622.9
+     - 1.2
+     - 1930
+     - 1947
+     - 0.8
+     - 85.5
+     - 936
+     - 1.56
+     - 3.71
+     - 70.1
      - 19.5
    * - ff_cold
-     - 478
-     - 489
-     - 2.2
-     - 94.1
-     - 706
-     - 1.97
-     - 6.75
-     - 54.5
+     - 464.5
+     - 460.2
+     - 0.9
+     - 1432
+     - 1465
+     - 2.3
+     - 95.6
+     - 637
+     - 2.11
+     - 6.55
+     - 57.4
      - 19.8
    * - ff_hot
-     - 578
-     - 596
-     - 3.1
-     - 84.5
-     - 1143
-     - 2.29
-     - 5.36
-     - 59.7
+     - 524.8
+     - 543.4
+     - 3.5
+     - 1552
+     - 1548
+     - 0.3
+     - 87.9
+     - 905
+     - 1.72
+     - 5.04
+     - 62.7
      - 20.6
 
-The model is slower than the transistors in the first 100 ns of the step, where it
-slews about 10% later, and its settling errors are all on the long side. Codes 1 to
-4, the keeper's kick and the test-mode states are modelled from the same parameters
-but were not compared with the transistors.
+The 0 dB figures are the locked row model_settling and the 24 dB figures the
+project's row model_settling_24db, both 15% or less. Codes 1 to 3, the keeper's kick
+and the test-mode states are modelled from the same parameters but were not compared
+with the transistors. The model carries no common-mode loop, so a tail that the
+output common mode leaves in the differential output after a large step is not in it
+(Design notes, sections 46 and 47).
 
 Three records too long for sign-off run on the model as make targets, with
 typical-corner parameters. Their results are below.

@@ -94,8 +94,8 @@ def step_error(path):
 def read_step(folder):
     figures = printed(folder / "command.log",
                       ("transistor_settle_ns", "model_settle_ns"))
-    return {"transistor": step_error(folder / "step.dat"),
-            "model": step_error(folder / "model_step.dat"),
+    return {"transistor": step_error(folder / "code0_step.dat"),
+            "model": step_error(folder / "model_code0_step.dat"),
             "figures": figures}
 
 
