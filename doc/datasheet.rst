@@ -165,6 +165,34 @@ Only the 0 dB step is specified. The model is held against the transistors at 0 
 higher codes settle more slowly because the loop's crossover falls with the feedback
 factor.
 
+The input common mode moves the OTA's inputs, which sit between the source's and the
+outputs' common mode, nearer the source's at the high codes. The OTA's DC gain with
+the ladder as load stays at 80 dB or more for an input common mode of 0.20 to 0.85 V
+at 0 dB and 0.25 to 0.75 V at 24 dB at ss_cold (icmr bench, ``make datasheet-runs``,
+extracted layout; 84.0 dB at 0.85 V and 81.5 dB at 0.75 V, 76.5 and 68.6 dB 50 mV
+beyond). The rows hold for an input common mode of 0.25 to 0.75 V.
+
+Open inputs are not a supported state. With both inputs open and 2 pF on each pin,
+the feedback factor rises toward 1 and the differential margin falls with the code,
+as the table below gives over the five corners (openin bench, ``make
+datasheet-runs``, extracted layout). An unused PGA must have its inputs driven.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Margin, inputs open (deg)
+   * - 0
+     - 52.2 (ff_cold) to 78.1 (ss_cold)
+   * - 1
+     - 44.0 to 60.9
+   * - 2
+     - 26.6 to 38.9
+   * - 3
+     - 10.4 to 20.3
+   * - 4
+     - -1.0 to 8.8
+
 The table below gives a change of code with 25 mV held at the input, and the recovery
 from an input at twice full scale at 24 dB (126 mV differential for 1 us, which drives
 the outputs to their limits) once the input returns to zero. The transistor figures
@@ -221,6 +249,10 @@ track phase. The table below gives the keeper's timing.
    * - Kick from the opposite full-scale output, back within 1 mV
      - 573 ns worst, at ff_hot
      - settle bench, row settle_kick (extracted layout)
+   * - Error of the next sample after a full-scale change at 24 dB, 1 us of
+       conversion and 1 us of track, keeper holding the old sample
+     - 0.71 mV worst, at ss_hot (limit 1 mV, 1 LSB)
+     - conversion bench, row kick_24db (extracted layout)
    * - ADC capacitors reconnected holding the opposite full scale, back within
        1 mV
      - 581 ns worst, at ss_hot
@@ -228,7 +260,10 @@ track phase. The table below gives the keeper's timing.
 
 At 0 dB a conversion of 1 us or more leaves the kick settled before the next track
 phase. At the higher codes the loop is slower and the rest of the kick is removed
-in the next track phase (section 7).
+in the next track phase. At 24 dB the kick is 0.90 to 0.98 V differential after a
+full-scale change, and 1 us of conversion with 1 us of track leave 0.10 to 0.71 mV of
+it at the next sampling instant over the five corners (conversion bench, extracted
+layout). A shorter track phase at 24 dB leaves more.
 The keeper draws leakage only.
 
 5. Test mode
@@ -933,9 +968,27 @@ corner at a time.
 pga_ota and pga_cmfb are drawn by ``layout/pga_core.py`` from the kit's PCells and
 signed off with zero DRC errors and an LVS match (``signoff/pga_core.toml``). The
 input pair is common-centroid with dummies, Cc1 and Cc2 are cap_cmim arrays, and
-substrate ties lie within 20 um of every N+ area. The other blocks are not drawn
-yet and are simulated with wire estimates. The picture below is made by
-``make layout-image``.
+substrate ties lie within 20 um of every N+ area. The common-mode sense tracks of
+the OTA run in the middle of the quiet nets with extra room each side, so that the
+two outputs couple to them alike (Design notes, section 46). The table below gives
+the drawn cells' sizes (``make layout``) and areas (``signoff run
+signoff/pga_core.toml``). The ladder, test bus, keeper and bias are not drawn yet
+and are simulated with wire estimates, so the area of the whole PGA is not known.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width x height (um)
+     - Area (um2)
+   * - pga_ota
+     - 301.7 x 332.6
+     - 100360
+   * - pga_cmfb
+     - 67.2 x 106.4
+     - 7148
+
+The picture below is made by ``make layout-image``.
 
 .. image:: pga_core_layout.png
 
@@ -950,32 +1003,38 @@ The items below stand on the pending list (``signoff/pending``) with their figur
 
    * - Item
      - Figure and reason
+   * - cm_error_mismatch
+     - The output common-mode error reaches 43.4 mV at 3 sigma of 12 mismatch
+       samples at ss_cold against the row's 10 mV (cmsweep bench, extracted
+       layout). The nominal cm_error row is met at every corner (6.5 mV worst).
+       Three common-mode loops were tried without success (Design notes,
+       section 50). This is the one row of the sign-off configuration not met.
    * - crossover_spread
-     - Crossover spans 3.56 to 6.72 MHz over the corners, 1.9:1 against the
+     - Crossover spans 3.64 to 6.54 MHz over the corners, 1.8:1 against the
        plan's 1.5:1 (loop bench, extracted layout). The crossover row itself is
        met.
    * - input_node_budget
      - The OTA input node holds about 300 fF against the plan's 250 fF (poles
        bench, stretch row input_node_plan). The margin rows are met with it.
+   * - pm_target
+     - The plan's 57 degrees in both ADC states: 56.3 degrees while the ADC
+       converts at ff_cold (stretch row pm_target_converting). The binding 55
+       degrees is met.
    * - rc_zero_target
-     - The Rc zero from the operating point falls to about 1.35 MHz at ss_hot and
-       ff_hot against the plan's 1.5 to 2.5 MHz (poles bench, stretch row
-       rc_zero_plan). slow_residue and pole_residue are met.
-   * - crossing_dc_gain
-     - 76.6 dB at slow MOS with best-case passives, 85 C and 1.08 V, and 79.7 dB
-       at fast MOS, 85 C and 1.08 V, against 80 dB (``make crossings``, extracted
-       layout). The five sign-off corners hold 84.5 dB or more.
-   * - crossing_crossover
-     - 3.05 MHz at slow MOS with best-case passives, 85 C and 1.08 V, against
-       3.5 MHz.
+     - The Rc zero from the operating point falls to about 1.35 MHz at ss_hot
+       against the plan's 1.5 to 2.5 MHz (poles bench, stretch row rc_zero_plan).
+       slow_residue and pole_residue are met.
    * - crossing_pm_force_24db
-     - 56.9 and 58.2 degrees at the two 85 C, 1.08 V crossings against 60.
-   * - crossing_cm_error
-     - 10.5 mV at slow MOS, -40 C and 1.32 V against 10 mV.
+     - 59.3 and 58.7 degrees at the two 85 C, 1.08 V crossings against 60
+       (``make crossings``, extracted layout).
    * - crossing_slow_residue
-     - 0.125% and 0.054% at the two 85 C, 1.08 V crossings against 0.05%.
+     - 0.104% at slow MOS with best-case passives, 85 C and 1.08 V, against 0.05%.
    * - cmsweep_operating_point
-     - At tt the common-mode sweep's first point reaches its operating point
-       only through ngspice's transient fallback (Design notes, section 31).
+     - At tt the common-mode sweep's first point reached its operating point only
+       through ngspice's transient fallback (Design notes, section 31).
+   * - code_32db, power_down, chopped_mode, drawn_blocks
+     - The 32 dB code, power-down, the chopped low-frequency mode and the layouts
+       of the ladder, test bus, keeper and bias are not built yet.
 
-The crossings lie outside the five sign-off corners, where every row is met.
+The crossings lie outside the five sign-off corners, where every row but
+cm_error_mismatch is met.
