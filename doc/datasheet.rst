@@ -705,34 +705,36 @@ The further characteristics below are not rows of the specification.
    * - Differential output swing at 0 dB, to where the incremental gain has
        fallen 1% below its value near zero, positive output (the circuit is
        symmetric)
-     - 0.73 V at tt, 0.55 V at ss_hot (least), 0.83 V at ff_cold; each output
-       then spans 0.32 to 0.87 V at ss_hot and 0.24 to 0.97 V at tt
+     - 0.68 V at tt, 0.65 V at ss_cold, 0.54 V at ss_hot (least), 0.78 V at
+       ff_cold, 0.64 V at ff_hot; each output then spans 0.33 to 0.86 V at ss_hot
+       and 0.27 to 0.94 V at tt
      - ``make datasheet-runs`` (``signoff sim doc/datasheet.toml swing current``
        at the five corners, extracted layout), a 16 us ramp from zero to 1.6 V
        at the input
    * - Supply current, output at common mode, iref excluded
-     - 95.8 uA at tt, 87.0 at ss_cold, 94.8 at ss_hot, 96.6 at ff_cold, 103.1 at
+     - 90.9 uA at tt, 82.3 at ss_cold, 89.8 at ss_hot, 91.8 at ff_cold, 98.2 at
        ff_hot
      - same run, with the ADC tracking and converting (the two differ by under
        0.01 uA)
    * - 0 dB crossover, phase and gain margin at tt, ADC tracking
-     - 4.67 MHz, 61.3 degrees, 40.8 dB
+     - 4.67 MHz, 63.7 degrees, 36.7 dB
      - ``signoff sim signoff/pga.toml loop --corner tt`` (extracted layout)
    * - The same, ADC converting with the keeper closed
-     - 4.65 MHz, 59.7 degrees, 39.2 dB
+     - 4.50 MHz, 61.9 degrees, 34.1 dB
      - same run
    * - Input-referred noise at 24 dB at tt, 1 kHz to 1 MHz
-     - 29.0 uVrms, 24 nV/rtHz at its lowest near 300 kHz
+     - 28.2 uVrms, 25 nV/rtHz at its lowest near 300 kHz
      - ``signoff sim signoff/pga.toml noise --corner tt`` (extracted layout)
 
-The specification sets the supply current at typical, 1.2 V and 27 C. At ff_hot the
-PGA draws 103.1 uA.
+The specification sets the supply current at typical, 1.2 V and 27 C. The bench
+reference iref has its own supply in the current bench, so none of these figures
+counts it. At ff_hot the PGA draws 98.2 uA.
 
 The main curves are shown below. ``make plot-runs`` makes the runs, all at tt and
 with the extracted layout: ``signoff sim signoff/pga.toml`` with the benches model
 (the step, transistors and model), loop, noise, and testmode with 12 mismatch
 samples. ``make plots`` then draws the pictures (``doc/plots.py``). The pictures
-in this revision come from those runs on 2026-12-25, between 09:25 and 09:51 UTC.
+in this revision come from those runs on 2026-12-25, between 21:40 and 21:52 UTC.
 The mismatch picture holds 12 samples, fewer than the 30 that the offset row takes
 at tt.
 
