@@ -870,18 +870,19 @@ with the transistors. The model carries no common-mode loop, so a tail that the
 output common mode leaves in the differential output after a large step is not in it
 (Design notes, sections 46 and 47).
 
-Three records too long for sign-off run on the model as make targets, with
-typical-corner parameters. Their results are below.
+Three records too long for sign-off run on the model as make targets, with the
+typical corner's parameters of commit 902b057, and come from the model alone. Their
+results are below.
 
 The first record sweeps the output in 10 mV steps outward from zero to 1.3 V
 differential at each code (``make model-linearity``). The gain error at small
-signal is -0.0002, -0.0009, -0.0019, -0.0026 and -0.0045 dB at codes 0 to 4, the
+signal is 0.0000, -0.0006, -0.0016, -0.0022 and -0.0038 dB at codes 0 to 4, the
 finite loop gain's share, and the integral nonlinearity over the 1 V full scale is
-below 2e-6 LSB. The model is linear up to its limit at the supply, so this record
+below 2e-7 LSB. The model is linear up to its limit at the supply, so this record
 shows only the gain error; the transistors' swing is in section 6.
 
 The second record is a 10 kHz sine of 1 V peak to peak at the output at 0 dB, 32
-periods (``make model-spectrum``). Its THD is -170 dB, set by the first stage's tanh
+periods (``make model-spectrum``). Its THD is -173 dB, set by the first stage's tanh
 characteristic alone, because the model carries no other nonlinearity. The
 transistors' THD at the same level is the stretch row thd (section 6).
 
@@ -898,33 +899,33 @@ instant against the nominal gain, in LSB of 1 V/1024.
      - Steps (LSB)
      - Kick left at the end of convert (LSB)
    * - 0
-     - 0.08
-     - 0.01
-     - 0.004
+     - 0.07
+     - 0.002
+     - 0.002
    * - 1
-     - 0.10
-     - 0.05
-     - 0.017
+     - 0.09
+     - 0.04
+     - 0.20
    * - 2
-     - 0.17
+     - 0.15
      - 0.10
-     - 1.1
+     - 1.6
    * - 3
-     - 0.26
      - 0.23
-     - 17
+     - 1.0
+     - 25
    * - 4
-     - 0.49
-     - 9.1
-     - 20
+     - 0.44
+     - 12.1
+     - 24
 
-At 24 dB a full-scale step needs about 1.6 us of track (section 3), so a 1.2 us
-track phase leaves 9.1 LSB. The keeper's kick at the start of convert is about 890
-LSB, the share of the held charge, and has decayed below 0.02 LSB by the end of
-convert at codes 0 and 1, but not at codes 2 to 4. It is removed in the next track
-phase with the step's own settling. The three records were run again after the
-model's states were made to hold at the output limit (Design notes, section 37),
-and gave the same figures.
+At 24 dB a full-scale step needs about 1.9 us (section 3), so a 1.2 us track phase
+after a full-scale change leaves 12 LSB. The keeper's kick at the start of convert is
+about 830 LSB, the share of the held charge, and has decayed below 0.2 LSB by the end
+of convert at codes 0 and 1, but not at codes 2 to 4. It is removed in the next track
+phase with the step's own settling; at 24 dB the conversion bench holds it to 1 LSB
+at the next sampling instant on the transistors with 1 us of convert and 1 us of
+track (section 4).
 
 8. Controller
 =============
