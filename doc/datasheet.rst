@@ -39,7 +39,10 @@ real-number model of the whole PGA is delivered for chip-level simulation.
 The figures in this datasheet come from the runs named beside them. Each says
 whether it comes from the extracted layout (pga_ota and pga_cmfb simulated from
 their extraction, the other blocks as schematics with wire estimates), from the
-schematic, or from the model.
+schematic, or from the model. The datasheet runs, the plots and the model table
+were made on commit 902b057, whose OTA layout had its common-mode sense tracks
+moved (Design notes, section 46); the final layout puts them back, and those runs
+were not repeated on it.
 
 2. Pins
 =======
@@ -251,7 +254,8 @@ track phase. The table below gives the keeper's timing.
      - settle bench, row settle_kick (extracted layout)
    * - Error of the next sample after a full-scale change at 24 dB, 1 us of
        conversion and 1 us of track, keeper holding the old sample
-     - 0.71 mV worst, at ss_hot (limit 1 mV, 1 LSB)
+     - 2.68 mV worst, at ss_hot, 0.14 to 1.20 mV at the other corners (limit
+       1 mV, 1 LSB; not met, section 10)
      - conversion bench, row kick_24db (extracted layout)
    * - ADC capacitors reconnected holding the opposite full scale, back within
        1 mV
@@ -261,9 +265,10 @@ track phase. The table below gives the keeper's timing.
 At 0 dB a conversion of 1 us or more leaves the kick settled before the next track
 phase. At the higher codes the loop is slower and the rest of the kick is removed
 in the next track phase. At 24 dB the kick is 0.90 to 0.98 V differential after a
-full-scale change, and 1 us of conversion with 1 us of track leave 0.10 to 0.71 mV of
+full-scale change, and 1 us of conversion with 1 us of track leave 0.14 to 2.68 mV of
 it at the next sampling instant over the five corners (conversion bench, extracted
-layout). A shorter track phase at 24 dB leaves more.
+layout), above 1 LSB at tt, ss_cold and ss_hot. A longer track phase at 24 dB leaves
+less.
 The keeper draws leakage only.
 
 5. Test mode
@@ -971,11 +976,9 @@ corner at a time.
 pga_ota and pga_cmfb are drawn by ``layout/pga_core.py`` from the kit's PCells and
 signed off with zero DRC errors and an LVS match (``signoff/pga_core.toml``). The
 input pair is common-centroid with dummies, Cc1 and Cc2 are cap_cmim arrays, and
-substrate ties lie within 20 um of every N+ area. The common-mode sense tracks of
-the OTA run in the middle of the quiet nets with extra room each side, so that the
-two outputs couple to them alike (Design notes, section 46). The table below gives
+substrate ties lie within 20 um of every N+ area. The table below gives
 the drawn cells' sizes (``make layout``) and areas (``signoff run
-signoff/pga_core.toml``). The ladder, test bus, keeper and bias are not drawn yet
+signoff/pga_core.toml``, bounding box). The ladder, test bus, keeper and bias are not drawn yet
 and are simulated with wire estimates, so the area of the whole PGA is not known.
 
 .. list-table::
@@ -985,8 +988,8 @@ and are simulated with wire estimates, so the area of the whole PGA is not known
      - Width x height (um)
      - Area (um2)
    * - pga_ota
-     - 301.7 x 332.6
-     - 100360
+     - 296.9 x 324.6
+     - 96370
    * - pga_cmfb
      - 67.2 x 106.4
      - 7148
@@ -1011,7 +1014,11 @@ The items below stand on the pending list (``signoff/pending``) with their figur
        samples at ss_cold against the row's 10 mV (cmsweep bench, extracted
        layout). The nominal cm_error row is met at every corner (6.5 mV worst).
        Three common-mode loops were tried without success (Design notes,
-       section 50). This is the one row of the sign-off configuration not met.
+       section 50).
+   * - kick_24db
+     - 2.68 mV at ss_hot against 1 mV for the sample after a full-scale change at
+       24 dB (conversion bench, extracted layout), from the unequal coupling of the
+       OTA's common-mode sense tracks to the outputs (Design notes, section 46).
    * - crossover_spread
      - Crossover spans 3.64 to 6.54 MHz over the corners, 1.8:1 against the
        plan's 1.5:1 (loop bench, extracted layout). The crossover row itself is
@@ -1040,4 +1047,4 @@ The items below stand on the pending list (``signoff/pending``) with their figur
        of the ladder, test bus, keeper and bias are not built yet.
 
 The crossings lie outside the five sign-off corners, where every row but
-cm_error_mismatch is met.
+cm_error_mismatch and kick_24db is met.

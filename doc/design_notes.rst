@@ -716,8 +716,10 @@ marked.
 
 .. crossings table end
 
-The table is that of the retuned OTA (notes 40 to 46) with the signed-off
-common-mode loop. Every block works at every crossing. dc_gain (83.5 dB or more),
+The table is that of the retuned OTA (notes 40 to 45) with the signed-off
+common-mode loop, run on the layout with the sense tracks moved to the middle with
+1.6 um more room (note 46), which was then put back to the drawn one for the slow
+residue. The crossings were not run again on the final layout. Every block works at every crossing. dc_gain (83.5 dB or more),
 crossover (3.63 MHz or more) and cm_error (9.46 mV or less), which missed at the
 first run of the crossings (76.6 dB, 3.05 MHz and 10.5 mV), are now met there. Two
 rows still miss, both at 85 C and 1.08 V: pm_force_24db (59.3 degrees at fast MOS and
@@ -924,18 +926,51 @@ sample after a 24 dB kick rose from 0.98 to 2.68 mV at ss_hot, against 1 mV (con
 bench at all five corners, extracted core). The schematic of the same OTA gave
 0.30 mV, and the extracted record showed a wander of about 1 mV lasting several
 microseconds after each kick. The extraction held 11.3 fF from cm1 to outn against
-2.8 fF to outp, because the layout script placed cm1's track beside the last track of
+2.8 fF to outp, because the layout script places cm1's track beside the last track of
 half a in the PMOS row's channel, and cm2 sat nearer outp than outn in the stage-2
-row's channel. Each output step thus put a common-mode charge on the sense nodes,
-which now recover in microseconds, and a full-scale output turns part of that into a
+row's channel. Each output step thus puts a common-mode charge on the sense nodes,
+which recover in microseconds, and a full-scale output turns part of that into a
 differential error. Adding 8.5 fF from cm1 to outn and 5 fF from cm2 to outp to the
 schematic reproduced the miss (2.35 mV at ss_hot, schematic). A capacitor of 1 pF from
 cm1 to vdd did not help (2.44 mV), and 0.25 pF across each sense resistor cured the
-tail (0.93 mV) but cost about 4 degrees at ff_cold. The layout script now places the
-common-mode sense tracks in the middle of the quiet nets with the extra room that the
-compensation nets get, which leaves 2.3 and 1.3 fF from cm1 to outn and outp, 2.2 and
-2.5 fF from cm2, and an error of 0.71 mV at ss_hot and 0.54 mV or less at the other
-corners (conversion bench, extracted core).
+tail (0.93 mV) but cost about 4 degrees at ff_cold.
+
+Moving the tracks in the layout script cured the kick but not together with the slow
+residue of the 0 dB step, which the longer routes moved (conversion and settle
+benches at ss_hot, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - kick_24db (mV)
+     - slow_residue (%)
+   * - sense tracks beside the halves (drawn)
+     - 2.68
+     - 0.043
+   * - sense tracks in the middle of the quiet nets
+     - 1.78
+     - not run
+   * - the same with 1.6 um more room each side
+     - 0.71
+     - 0.060
+   * - the same, room in the channels only
+     - 1.46
+     - 0.053
+   * - the same, 0.8 um more room
+     - 0.89
+     - 0.058
+   * - 1.6 um more room, Cc2 of 10.7 pF
+     - 0.45
+     - 0.107
+   * - 1.6 um more room, Cc2 of 10.3 pF
+     - 0.84
+     - 0.134
+
+slow_residue is a row that was met, so the drawn layout stays, and kick_24db is on the
+pending list with its figure. A layout that keeps the sense tracks away from the
+outputs without lengthening the compensation routes, or a lower-impedance
+common-mode sense, is the next thing to try.
 
 47. Model fit spending its spare pair on a doublet
 ==================================================
@@ -973,9 +1008,10 @@ the input by full scale at the start of a track phase, so the keeper still holds
 old sample when it closes 1 us later. The kick is then 0.90 to 0.98 V differential
 (kick_step_mv), and the sample after the next 1 us of conversion and 1 us of track is
 compared with the settled sample 6 us later, for both directions of the change. The OTA
-as first drawn gave 0.18 to 0.98 mV over the corners. The retuned OTA of note 43 gave
-2.68 mV at ss_hot, and with the layout of note 46 0.10 to 0.71 mV (row kick_24db,
-conversion bench at all five corners, extracted core).
+as first drawn gave 0.18 to 0.98 mV over the corners. The retuned OTA of note 43 gives
+1.08 mV at tt, 1.20 at ss_cold, 2.68 at ss_hot, 0.14 at ff_cold and 0.79 at ff_hot
+(row kick_24db, conversion bench at all five corners, extracted core),
+for the reason of note 46.
 
 50. Common-mode error under mismatch
 ====================================

@@ -300,9 +300,11 @@ built is on the pending list.
      - At 24 dB the keeper's kick after a full-scale change is about 930 LSB, and
        only the 0 dB kick was a row.
      - A conversion bench with 1 us conversion and 1 us track cycles at 24 dB and a
-       full-scale change. The slow common-mode tail that the retuned OTA's layout
-       added was removed in the layout script (design note 46).
-     - conversion bench at every corner (row kick_24db, 1 mV, extracted core).
+       full-scale change. The retuned OTA's layout leaves a slow common-mode tail
+       there (2.68 mV at ss_hot), and no layout tried so far cures it without
+       breaking slow_residue (design note 46); the row is open.
+     - conversion bench at every corner (row kick_24db, 1 mV, extracted core, on
+       the pending list).
    * - R25
      - serious
      - Only the 0 dB step compared the model with the transistors, and the model's

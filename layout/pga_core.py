@@ -42,7 +42,6 @@ PITCH     = 0.80   # stub and track pitch
 APART     = 1.60   # extra space each side of a compensation net
 GAP       = 2.60   # active to active between transistor units
 SHIELD    = "vss"
-CENTRE    = ("cm1", "cm2")
 
 
 def snap(value):
@@ -307,7 +306,7 @@ def build(layout, name, rows, ports, halves, apart=()):
             count[net] += 1
     # spines in the same order as the tracks, so the halves stay apart
     spined = arrange({net for net in count if count[net] > 1}, halves, apart)
-    spine_x = spaced(spined, set(apart) | set(CENTRE), 1.00)
+    spine_x = spaced(spined, apart, 1.00)
     start = max(spine_x.values(), default=0.2) + 3.80
 
     tracks = defaultdict(list)  # net: [(y, x list)]
@@ -317,7 +316,7 @@ def build(layout, name, rows, ports, halves, apart=()):
         # compensation nets at the top. Ground always runs where the two
         # halves' compensation nets meet.
         order = arrange(nets, halves, apart)
-        track_y = spaced(order, set(apart) | set(CENTRE), cursor + 0.50)
+        track_y = spaced(order, apart, cursor + 0.50)
         channel = max(track_y.values()) - cursor + 0.50 + PITCH
 
         # row placement
@@ -410,19 +409,9 @@ def arrange(nets, halves, apart=()):
     quiet = sorted(nets - set(halves[0]) - set(halves[1]))
     loud_a = [net for net in reversed(side_a) if net in apart]
     loud_b = [net for net in reversed(side_b) if net in apart]
-    split = bool(loud_a or loud_b) and SHIELD in nets
-    if split:
-        quiet.remove(SHIELD)
-
-    # The common-mode sense nodes go in the middle of the quiet nets, with
-    # room each side (spaced). Beside the last track of one half, cm1 took
-    # 11 fF from outn against 3 fF from outp, and each output step left a
-    # common-mode tail that took microseconds to die.
-    centre = [net for net in quiet if net in CENTRE]
-    quiet = [net for net in quiet if net not in CENTRE]
-    quiet[len(quiet) // 2:len(quiet) // 2] = centre
-    if not split:
+    if not (loud_a or loud_b) or SHIELD not in nets:
         return side_a + quiet + side_b
+    quiet.remove(SHIELD)
     calm_a = [net for net in side_a if net not in apart]
     calm_b = [net for net in side_b if net not in apart]
     return calm_a + quiet + calm_b + loud_a + [SHIELD] + loud_b

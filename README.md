@@ -143,7 +143,17 @@ Each command does all of its set-up on a fresh machine of this kind.
 `.ci/run` installs the Python packages it uses (pytest, numpy, matplotlib) and then runs
 `make check`, which builds the controller for ngspice and the drawn core, runs
 `python3 -m pytest -q tests` and `signoff run` on every configuration in `signoff/`,
-and prints `signoff/pending`. CI TIME PLACEHOLDER
+and prints `signoff/pending`. The last clean-clone run (commit 723a436, 8 cores, empty
+HOME) took 40 minutes 50 seconds of wall time and 223 CPU-minutes of user time, over
+the 30-minute aim and over the 200 CPU-minutes that keep a 2-core machine inside CI's
+120 minutes. That run ended in SIGNOFF FAIL for `signoff/pga.toml` on slow_residue,
+which the layout of that commit had moved (design note 46), and the layout was put
+back afterwards. The 83 testmode runs take about 75 CPU-minutes now that the tester's
+clock sets no breakpoints (design note 39, against about 280 before). The mismatch
+samples of the common-mode sweep, start-up and function benches take about
+40 CPU-minutes, the model bench and the fault that reruns it at every corner about
+25, and the fault runs in all 13 minutes of wall time. The CPU time is on the pending
+list as ci_cpu_time.
 
 ## 3. Sign-off
 
@@ -153,11 +163,13 @@ locked limits in `signoff/pga.limits.toml`, and `signoff/pga_core.toml` checks t
 drawn core for DRC, LVS and extraction with one row on each drawn block. Its last
 line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the pending list, and is not a sign-off. This revision ends
-in SIGNOFF OPEN for `signoff/pga.toml`, whose one failing row, cm_error_mismatch (the
-output common-mode error at 3 sigma of the mismatch samples), stands on the pending
-list with its figure and the three designs tried (design note 50), and in SIGNOFF
+in SIGNOFF OPEN for `signoff/pga.toml`, whose two failing rows stand on the pending
+list with their figures and the designs tried: cm_error_mismatch, the output
+common-mode error at 3 sigma of the mismatch samples (design note 50), and kick_24db,
+the error of the next sample after a full-scale change at 24 dB (design note 46). It
+ends in SIGNOFF
 PASS for `signoff/pga_core.toml`. The pending list also holds the project's own open
-items: two rows missed at the corner crossings outside the sign-off corners, four
+items: the CI time, two rows missed at the corner crossings outside the sign-off corners, four
 targets of the plan, one operating point reached through ngspice's fallback, and the
 parts of the plan not built yet (the 32 dB code, power-down, the chopped mode and
 the layouts of the other blocks).
