@@ -395,7 +395,10 @@ listed below.
 
 The table below gives every row of the sign-off configuration with its limit, its
 figure at tt and the worst figure over the corners. It is written by
-``doc/tables.py`` from the sign-off run named in its first line. The gain and
+``doc/tables.py`` from the sign-off run named in its first line. That run is of
+commit 681ea4d, before the OTA retune of this revision, and was not regenerated; the
+README's first section gives the rows that this revision adds or moves, with their
+runs. The gain and
 offset rows are the 3-sigma band of the fixed-seed mismatch samples about their
 mean, 12 samples at each corner for the gains and 30 at tt for the offset.
 

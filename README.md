@@ -31,6 +31,37 @@ corner, serves chip-level simulation. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Results
 
+This revision retunes the OTA for DC gain and margin, adds the conversion bench, the
+24 dB model comparison, the mismatch samples of the common-mode sweep, start-up and
+full-scale step, and a faster test-mode clock. The table below gives the rows it adds
+or moves, from `signoff sim signoff/pga.toml BENCH` runs on commit 943dddf or the
+commit named, with pga_ota and pga_cmfb extracted. The clean-clone run of commit
+723a436, whose OTA layout differed only in two routed tracks (design note 46), met
+every row but slow_residue (0.0605% at ss_hot, met on 943dddf), cm_error_mismatch and
+kick_24db.
+
+| Row | Limit | Worst over the corners | Run |
+|---|---|---|---|
+| dc_gain | 80 dB or more | 85.5 dB at ss_hot, 83.5 dB at the worst crossing | openloop, five corners and `make crossings` |
+| pm_differential | 55 deg or more | 57.4 deg at ff_cold | loop, five corners |
+| pm_noload_dm | 55 deg or more (was 45) | 56.3 deg at ff_cold | loop, five corners |
+| crossover | 3.5 to 7 MHz | 3.63 to 6.52 MHz | loop, five corners |
+| settling | 1000 ns or less | 610 ns at ss_hot | settle, five corners |
+| slow_residue | 0.05% or less | 0.043% at ss_hot | settle, five corners |
+| kick_24db | 1 mV or less | 2.68 mV at ss_hot, missed, on the pending list | conversion, five corners |
+| model_settling | 15% or less | 5.1% at tt | model, five corners, commit 902b057 |
+| model_settling_24db | 15% or less | 3.7% at ss_cold | model, five corners, commit 902b057 |
+| cm_error_mismatch | 10 mV or less at 3 sigma | 43.4 mV at ss_cold, missed, on the pending list | cmsweep, 12 samples at tt, ss_hot, ss_cold |
+| startup_mismatch | 20 us or less, every sample | 13.9 us at ss_cold | startup, 12 samples at tt, ss_hot, ss_cold |
+| function_mismatch | 0.1 dB or less, every sample | 0.027 dB at ss_cold | function, 12 samples at ss_cold, commit 943dddf's benches |
+| supply_current | 100 uA or less at tt | 90.9 uA, iref now excluded | current at tt, commit 902b057 |
+
+The full table below is from the earlier clean-clone run of commit 681ea4d, before
+this revision, and was not regenerated: the clean-clone run of the final commit had
+not finished when this revision was written.
+
+### Earlier run
+
 The table below gives the figure of every row of `signoff/pga.toml`, the
 specification's first and then the project's own, from one run of `bash .ci/run` on
 a clean clone (`signoff run signoff/pga.toml`, report `build/signoff/pga/report.json`,
