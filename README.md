@@ -37,8 +37,9 @@ full-scale step, and a faster test-mode clock. The table below gives the rows it
 or moves, from `signoff sim signoff/pga.toml BENCH` runs on commit 943dddf or the
 commit named, with pga_ota and pga_cmfb extracted. The clean-clone run of commit
 723a436, whose OTA layout differed only in two routed tracks (design note 46), met
-every row but slow_residue (0.0605% at ss_hot, met on 943dddf), cm_error_mismatch and
-kick_24db.
+every row but slow_residue (0.0605% at ss_hot, met on the final layout),
+cm_error_mismatch and kick_24db. On the final layout model_settling_24db misses as
+well.
 
 | Row | Limit | Worst over the corners | Run |
 |---|---|---|---|
@@ -49,8 +50,8 @@ kick_24db.
 | settling | 1000 ns or less | 610 ns at ss_hot | settle, five corners |
 | slow_residue | 0.05% or less | 0.043% at ss_hot | settle, five corners |
 | kick_24db | 1 mV or less | 2.68 mV at ss_hot, missed, on the pending list | conversion, five corners |
-| model_settling | 15% or less | 5.1% at tt | model, five corners, commit 902b057 |
-| model_settling_24db | 15% or less | 3.7% at ss_cold | model, five corners, commit 902b057 |
+| model_settling | 15% or less | 3.6% at ff_cold | model, five corners |
+| model_settling_24db | 15% or less | 47.7% at ss_cold, missed, on the pending list (3.7% on commit 902b057's layout) | model, five corners |
 | cm_error_mismatch | 10 mV or less at 3 sigma | 43.4 mV at ss_cold, missed, on the pending list | cmsweep, 12 samples at tt, ss_hot, ss_cold |
 | startup_mismatch | 20 us or less, every sample | 13.9 us at ss_cold | startup, 12 samples at tt, ss_hot, ss_cold |
 | function_mismatch | 0.1 dB or less, every sample | 0.027 dB at ss_cold | function, 12 samples at ss_cold, commit 943dddf's benches |
@@ -194,11 +195,12 @@ locked limits in `signoff/pga.limits.toml`, and `signoff/pga_core.toml` checks t
 drawn core for DRC, LVS and extraction with one row on each drawn block. Its last
 line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the pending list, and is not a sign-off. This revision ends
-in SIGNOFF OPEN for `signoff/pga.toml`, whose two failing rows stand on the pending
+in SIGNOFF OPEN for `signoff/pga.toml`, whose three failing rows stand on the pending
 list with their figures and the designs tried: cm_error_mismatch, the output
-common-mode error at 3 sigma of the mismatch samples (design note 50), and kick_24db,
-the error of the next sample after a full-scale change at 24 dB (design note 46). It
-ends in SIGNOFF
+common-mode error at 3 sigma of the mismatch samples (design note 50), kick_24db, the
+error of the next sample after a full-scale change at 24 dB (design note 46), and
+model_settling_24db, which the same slow common-mode tail puts out of the model's
+reach. It ends in SIGNOFF
 PASS for `signoff/pga_core.toml`. The pending list also holds the project's own open
 items: the CI time, two rows missed at the corner crossings outside the sign-off corners, four
 targets of the plan, one operating point reached through ngspice's fallback, and the
