@@ -39,8 +39,8 @@ real-number model of the whole PGA is delivered for chip-level simulation.
 The figures in this datasheet come from the runs named beside them. Each says
 whether it comes from the extracted layout (pga_ota and pga_cmfb simulated from
 their extraction, the other blocks as schematics with wire estimates), from the
-schematic, or from the model. The datasheet runs, the plots and the model table
-were made on commit 902b057, whose OTA layout had its common-mode sense tracks
+schematic, or from the model. The datasheet runs and the plots were made on commit
+902b057, whose OTA layout had its common-mode sense tracks
 moved (Design notes, section 46); the final layout puts them back, and those runs
 were not repeated on it.
 
@@ -784,7 +784,7 @@ transistors and on the model, and prints the settling times. ``make model-params
 writes each corner's file into ``model/CORNER/pga_model_params.svh``; the
 controller's bench and the records take the typical corner's. The table below gives
 the model bench's figures at the five corners (``signoff sim signoff/pga.toml model``
-on commit 902b057, the OTA and common-mode loop simulated from their extracted
+on commit 943dddf, the OTA and common-mode loop simulated from their extracted
 layout). The
 crossover and margin are those of the model's fitted loop gain with the ADC
 tracking.
@@ -806,73 +806,77 @@ tracking.
      - Margin (deg)
      - Tail current (uA)
    * - tt
-     - 490.8
-     - 515.7
-     - 5.1
-     - 1839
-     - 1872
-     - 1.8
+     - 503.6
+     - 515.3
+     - 2.3
+     - 3133
+     - 1879
+     - 40.0
      - 92.5
      - 605
      - 1.84
-     - 4.7
+     - 4.69
      - 63.7
      - 19.7
    * - ss_cold
-     - 516.4
-     - 537.8
-     - 4.1
-     - 1784
-     - 1850
-     - 3.7
+     - 529.5
+     - 537.7
+     - 1.6
+     - 3550
+     - 1855
+     - 47.7
      - 96.7
      - 431
      - 2.01
-     - 5.32
-     - 84.0
+     - 5.3
+     - 83.9
      - 18.5
    * - ss_hot
-     - 615.2
-     - 622.9
-     - 1.2
-     - 1930
-     - 1947
-     - 0.8
+     - 608.0
+     - 622.8
+     - 2.4
+     - 3684
+     - 1950
+     - 47.1
      - 85.5
      - 936
      - 1.56
-     - 3.71
+     - 3.69
      - 70.1
      - 19.5
    * - ff_cold
-     - 464.5
+     - 477.5
      - 460.2
-     - 0.9
-     - 1432
-     - 1465
-     - 2.3
+     - 3.6
+     - 2425
+     - 1468
+     - 39.5
      - 95.6
      - 637
      - 2.11
-     - 6.55
+     - 6.53
      - 57.4
      - 19.8
    * - ff_hot
-     - 524.8
-     - 543.4
-     - 3.5
-     - 1552
-     - 1548
-     - 0.3
+     - 536.2
+     - 543.6
+     - 1.4
+     - 2310
+     - 1550
+     - 32.9
      - 87.9
      - 905
      - 1.72
-     - 5.04
+     - 5.02
      - 62.7
      - 20.6
 
 The 0 dB figures are the locked row model_settling and the 24 dB figures the
-project's row model_settling_24db, both 15% or less. Codes 1 to 3, the keeper's kick
+project's row model_settling_24db, both 15% or less. The 24 dB row is not met: the
+transistors' 24 dB step carries a slow common-mode tail from the OTA's layout (Design
+notes, section 46) and settles in 2.3 to 3.7 us. On commit 902b057's layout, whose
+sense tracks were moved, the same bench gave 1.43 to 1.93 us on the transistors and
+0.3 to 3.7% of difference. Codes 1 to 3, the keeper's kick
 and the test-mode states are modelled from the same parameters but were not compared
 with the transistors. The model carries no common-mode loop, so a tail that the
 output common mode leaves in the differential output after a large step is not in it
@@ -1018,6 +1022,9 @@ The items below stand on the pending list (``signoff/pending``) with their figur
        layout). The nominal cm_error row is met at every corner (6.5 mV worst).
        Three common-mode loops were tried without success (Design notes,
        section 50).
+   * - model_settling_24db
+     - 47.7% at ss_cold against 15% (model bench, extracted layout); the
+       transistors' 24 dB step carries the common-mode tail of kick_24db.
    * - kick_24db
      - 2.68 mV at ss_hot against 1 mV for the sample after a full-scale change at
        24 dB (conversion bench, extracted layout), from the unequal coupling of the
@@ -1050,4 +1057,4 @@ The items below stand on the pending list (``signoff/pending``) with their figur
        of the ladder, test bus, keeper and bias are not built yet.
 
 The crossings lie outside the five sign-off corners, where every row but
-cm_error_mismatch and kick_24db is met.
+cm_error_mismatch, kick_24db and model_settling_24db is met.
