@@ -883,7 +883,8 @@ output common mode leaves in the differential output after a large step is not i
 (Design notes, sections 46 and 47).
 
 Three records too long for sign-off run on the model as make targets, with the
-typical corner's parameters of commit 902b057, and come from the model alone. Their
+typical corner's parameters of commit 902b057 (the layout of Design notes, section
+46), and come from the model alone. Their
 results are below.
 
 The first record sweeps the output in 10 mV steps outward from zero to 1.3 V
