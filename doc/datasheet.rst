@@ -1018,7 +1018,7 @@ The items below stand on the pending list (``signoff/pending``) with their figur
    * - Item
      - Figure and reason
    * - cm_error_mismatch
-     - The output common-mode error reaches 43.4 mV at 3 sigma of 12 mismatch
+     - The output common-mode error reaches 48.6 mV at 3 sigma of 12 mismatch
        samples at ss_cold against the row's 10 mV (cmsweep bench, extracted
        layout). The nominal cm_error row is met at every corner (6.5 mV worst).
        Three common-mode loops were tried without success (Design notes,

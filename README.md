@@ -52,7 +52,7 @@ well.
 | kick_24db | 1 mV or less | 2.68 mV at ss_hot, missed, on the pending list | conversion, five corners |
 | model_settling | 15% or less | 3.6% at ff_cold | model, five corners |
 | model_settling_24db | 15% or less | 47.7% at ss_cold, missed, on the pending list (3.7% on commit 902b057's layout) | model, five corners |
-| cm_error_mismatch | 10 mV or less at 3 sigma | 43.4 mV at ss_cold, missed, on the pending list | cmsweep, 12 samples at tt, ss_hot, ss_cold |
+| cm_error_mismatch | 10 mV or less at 3 sigma | 48.6 mV at ss_cold, missed, on the pending list | cmsweep, 12 samples at tt, ss_hot, ss_cold |
 | startup_mismatch | 20 us or less, every sample | 13.9 us at ss_cold | startup, 12 samples at tt, ss_hot, ss_cold |
 | function_mismatch | 0.1 dB or less, every sample | 0.027 dB at ss_cold | function, 12 samples at ss_cold, commit 943dddf's benches |
 | supply_current | 100 uA or less at tt | 90.9 uA, iref now excluded | current at tt, commit 902b057 |
