@@ -11,7 +11,7 @@ iref  vdd iref 5u
 xbias iref vcm vbn vbnc1 vbnc vrc vdd 0 pga_bias
 
 * ---- device under test -------------------------------------------------------
-xota  vip vin outp outn vcmfb vbn vbnc1 vbnc vrc vdd 0 pga_ota
+xota  vip vin outp outn vcmfb vbn vbnc1 vbnc vrc cm1 cm1 cm2 cm2 vdd 0 pga_ota
 
 * ---- bench common-mode loop --------------------------------------------------
 * an ideal loop holds the output common mode at vcm, so the row sees the OTA

@@ -111,6 +111,24 @@ foreach sc 1 2 8 3 4 5 6 7
     wrdata cm_$sc loop
     alter izc acmag=0
   end
+
+* ---- local common-mode loops, broken at the load gates -------------------------
+  if $sc = 1 or $sc = 2
+    foreach stage 1 2
+      alter vz$stage acmag=1
+      ac dec 20 10 1g
+      let tv = -v(cm$stage)/v(cm{$stage}x)
+      set pv = $curplot
+      alter vz$stage acmag=0
+      alter iz$stage acmag=1
+      ac dec 20 10 1g
+      let iy = i(vz$stage)
+      let ti = iy/(1 - iy)
+      let loop = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+      wrdata cm{$stage}_$sc loop
+      alter iz$stage acmag=0
+    end
+  end
 end
 .endc
 .end

@@ -12,7 +12,7 @@
 
 * ---- analog core -----------------------------------------------------------
 xbias  iref vcm vbn vbnc1 vbnc vrc vdd vss pga_bias
-xota   vip vin outp outn vcmfb vbn vbnc1 vbnc vrc vdd vss pga_ota
+xota   vip vin outp outn vcmfb vbn vbnc1 vbnc vrc cm1 cm1 cm2 cm2 vdd vss pga_ota
 xcmfb  outp outn vcm vcmfb vbn vdd vss pga_cmfb
 xlad   inp inn outp outn vip vin sel0 sel1 sel2 sel3 sel4 vdd vss pga_ladder
 xbus   inp inn outp outn force_p force_n tp_p tp_n fpos fneg fcom psense pout

@@ -8,7 +8,11 @@
 * the drawn core, where XM1, XM3 and XM5 are each two units that share no
 * diffusion with the other half.
 
-.subckt pga_ota vip vin outp outn vcmfb vbn vbnc1 vbnc vrc vdd vss
+* The sense ends of the two local common-mode loops (cm1s, cm2s) and the load
+* gates that they drive (cm1, cm2) are separate ports, tied at the top level,
+* so that a bench can break each loop at the load gates.
+
+.subckt pga_ota vip vin outp outn vcmfb vbn vbnc1 vbnc vrc cm1s cm1 cm2s cm2 vdd vss
 
 * ---- stage 1: input pair ---------------------------------------------------
 * 32 um2 per device, above the 25 um2 that the offset needs, trims the
@@ -35,9 +39,16 @@ XM3b  n1b cm1 vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=8.16p ad=4.56p ps=50.72u p
 * segments, so that the model does not lump half its capacitance on node 1.
 * 8 Mohm at node 1 put a notch below 0 dB in the common-mode loop at ss_cold
 XRcm1a1 n1a m1a1 vss rhigh w=0.5u l=680u b=0
-XRcm1a2 m1a1 cm1 vss rhigh w=0.5u l=680u b=0
+XRcm1a2 m1a1 cm1s vss rhigh w=0.5u l=680u b=0
 XRcm1b1 n1b m1b1 vss rhigh w=0.5u l=680u b=0
-XRcm1b2 m1b1 cm1 vss rhigh w=0.5u l=680u b=0
+XRcm1b2 m1b1 cm1s vss rhigh w=0.5u l=680u b=0
+* 1 pF lead across the cm1 half of each sense resistor damps the stage-1
+* loop, whose gain of 100 to 150 against the node-1 and cm1 poles rang at
+* 0.2 to 0.4 MHz: its margin goes from 35 to 55 deg at ss_cold. The node-1
+* half keeps the lead 2 Mohm away from node 1, so the differential margin
+* does not move. 0.5 pF gave the same margin but twice the 24 dB kick error
+XCl1a m1a1 cm1s cap_cmim w=25.8u l=25.8u
+XCl1b m1b1 cm1s cap_cmim w=25.8u l=25.8u
 
 * ---- stage 2: common-source PMOS -------------------------------------------
 * 12.4 uA a side, more than half the tail, so node 2 follows the whole tail
@@ -53,8 +64,8 @@ XM5b  n2b n1b vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u p
 XM6a  n2a cm2 s6a vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
 XM6b  n2b cm2 s6b vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
 * 2 Mohm each, for the same reason as at node 1
-XRcm2a n2a cm2 vss rhigh w=0.5u l=680u b=0
-XRcm2b n2b cm2 vss rhigh w=0.5u l=680u b=0
+XRcm2a n2a cm2s vss rhigh w=0.5u l=680u b=0
+XRcm2b n2b cm2s vss rhigh w=0.5u l=680u b=0
 * same degeneration as the driver, so the pair stays a 1:1 mirror
 XRs6a s6a vss vss rppd w=1u l=22u b=0
 XRs6b s6b vss vss rppd w=1u l=22u b=0

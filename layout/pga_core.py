@@ -43,6 +43,12 @@ APART     = 1.60   # extra space each side of a compensation net
 GAP       = 2.60   # active to active between transistor units
 SHIELD    = "vss"
 
+# The local common-mode sense and gate nets run in the middle of the quiet
+# tracks, as far from both halves as the channel allows. Beside the last
+# track of one half they coupled 11 fF to one output against 3 fF to the
+# other, which turned each output step into a common-mode kick.
+SENSE     = {"cm1s", "cm1", "cm2s", "cm2"}
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -406,12 +412,16 @@ def arrange(nets, halves, apart=()):
     in apart go last, nearest the devices, with ground between the halves."""
     side_a = [net for net in halves[0] if net in nets]
     side_b = [net for net in reversed(halves[1]) if net in nets]
-    quiet = sorted(nets - set(halves[0]) - set(halves[1]))
+    quiet = sorted(nets - set(halves[0]) - set(halves[1]) - SENSE)
     loud_a = [net for net in reversed(side_a) if net in apart]
     loud_b = [net for net in reversed(side_b) if net in apart]
-    if not (loud_a or loud_b) or SHIELD not in nets:
+    shielded = bool(loud_a or loud_b) and SHIELD in nets
+    if shielded:
+        quiet.remove(SHIELD)
+    middle = len(quiet) // 2
+    quiet[middle:middle] = sorted(nets & SENSE)
+    if not shielded:
         return side_a + quiet + side_b
-    quiet.remove(SHIELD)
     calm_a = [net for net in side_a if net not in apart]
     calm_b = [net for net in side_b if net not in apart]
     return calm_a + quiet + calm_b + loud_a + [SHIELD] + loud_b
@@ -464,9 +474,11 @@ def ota_rows():
         Chain("rppd", 1, 20, 1, "za1", "za2"), Chain("rppd", 1, 20, 1, "zb1", "zb2"),
     ])
 
+    # stage-1 sense resistors in two halves, the lead across the cm1s half
     rhigh_row = Row("r", [
-        Chain("rhigh", 0.5, 1360, 32, "n1a", "cm1"), Chain("rhigh", 0.5, 1360, 32, "n1b", "cm1"),
-        Chain("rhigh", 0.5, 680, 16, "n2a", "cm2"), Chain("rhigh", 0.5, 680, 16, "n2b", "cm2"),
+        Chain("rhigh", 0.5, 680, 16, "n1a", "m1a1"), Chain("rhigh", 0.5, 680, 16, "m1a1", "cm1s"),
+        Chain("rhigh", 0.5, 680, 16, "m1b1", "cm1s"), Chain("rhigh", 0.5, 680, 16, "n1b", "m1b1"),
+        Chain("rhigh", 0.5, 680, 16, "n2a", "cm2s"), Chain("rhigh", 0.5, 680, 16, "n2b", "cm2s"),
     ])
 
     # PMOS loads ABBA, stage 2 ABBA, output loads side by side
@@ -485,7 +497,8 @@ def ota_rows():
     # the same phase margin there as on n2 but less crossover at ss_hot.
     caps = Row("c", [Mim(27.9, 27.9, "n1a", "c3a"), Space(6), Mim(27.9, 27.9, "n1b", "c3b"),
                      Space(6), MimBank(43.75, 87.5, 2, "n2a", "za2"),
-                     Space(6), MimBank(43.75, 87.5, 2, "n2b", "zb2")])
+                     Space(6), MimBank(43.75, 87.5, 2, "n2b", "zb2"),
+                     Space(6), Mim(25.8, 25.8, "m1a1", "cm1s"), Space(6), Mim(25.8, 25.8, "m1b1", "cm1s")])
     return [input_row, stage_row, rppd_row, rhigh_row, pmos_row, caps]
 
 
@@ -525,9 +538,10 @@ def cmfb_rows():
 
 # ports, each half's nets in track order, then the nets kept apart
 CELLS = {
-    "pga_ota":  (ota_rows,  ["vip", "vin", "outp", "outn", "vcmfb", "vbn", "vbnc1", "vbnc", "vrc", "vdd", "vss"],
-                 (["n1a", "c3a", "k1a", "vip", "s6a", "s7a", "za1", "n2a", "za2", "outn"],
-                  ["n1b", "c3b", "k1b", "vin", "s6b", "s7b", "zb1", "n2b", "zb2", "outp"]),
+    "pga_ota":  (ota_rows,  ["vip", "vin", "outp", "outn", "vcmfb", "vbn", "vbnc1", "vbnc", "vrc",
+                             "cm1s", "cm1", "cm2s", "cm2", "vdd", "vss"],
+                 (["n1a", "c3a", "k1a", "vip", "s6a", "s7a", "za1", "n2a", "za2", "m1a1", "outn"],
+                  ["n1b", "c3b", "k1b", "vin", "s6b", "s7b", "zb1", "n2b", "zb2", "m1b1", "outp"]),
                  {"n1a", "n1b", "c3a", "c3b", "za2", "zb2", "n2a", "n2b", "vip", "vin"}),
     "pga_cmfb": (cmfb_rows, ["outp", "outn", "vcm", "vcmfb", "vbn", "vdd", "vss"],
                  (["outp", "dp", "ta"], ["outn", "dn", "tb"]), set()),

@@ -1,12 +1,13 @@
 * ============================================================================
 * core_open.spice  PGA wiring with loop-gain probes at the breaks
 * ============================================================================
-* The wiring of circuits/pga.spice, with each OTA input and the common-mode
-* control line split by a probe pair: a series voltage source (vz*) and a
+* The wiring of circuits/pga.spice, with each OTA input, the common-mode
+* control line and the two local common-mode loops at the OTA's load gates
+* split by a probe pair: a series voltage source (vz*) and a
 * shunt current source (iz*), both zero until a bench gives them an AC value.
 
 xbias  iref vcm vbn vbnc1 vbnc vrc vdd 0 pga_bias
-xota   vipx vinx outp outn vcmfbx vbn vbnc1 vbnc vrc vdd 0 pga_ota
+xota   vipx vinx outp outn vcmfbx vbn vbnc1 vbnc vrc cm1 cm1x cm2 cm2x vdd 0 pga_ota
 xcmfb  outp outn vcm vcmfb vbn vdd 0 pga_cmfb
 xlad   inp inn outp outn vip vin sel0 sel1 sel2 sel3 sel4 vdd 0 pga_ladder
 xbus   inp inn outp outn force_p force_n tp_p tp_n fpos fneg fcom psense pout
@@ -20,6 +21,10 @@ izp  0      vipx  dc 0 ac 0
 izn  0      vinx  dc 0 ac 0
 vzc  vcmfbx vcmfb dc 0 ac 0
 izc  0      vcmfbx dc 0 ac 0
+vz1  cm1x   cm1    dc 0 ac 0
+iz1  0      cm1x   dc 0 ac 0
+vz2  cm2x   cm2    dc 0 ac 0
+iz2  0      cm2x   dc 0 ac 0
 
 * ---- control buffers -------------------------------------------------------
 xbsel0  sel0   ctl_sel0   vdd 0 sg13g2_buf_2
