@@ -689,16 +689,6 @@ Run: bash .ci/run on a clean clone of commit 681ea4d with an empty HOME, 2026-12
      - 1
      - 1 at tt
      - met
-   * - lu_b
-     - 0 or less
-     - 0
-     - 0 at tt
-     - met
-   * - wide_space
-     - 0 or less
-     - 0
-     - 0 at tt
-     - met
 
 .. electrical table end
 
@@ -983,8 +973,9 @@ corner at a time.
 
 pga_ota and pga_cmfb are drawn by ``layout/pga_core.py`` from the kit's PCells and
 signed off with zero DRC errors and an LVS match (``signoff/pga_core.toml``). The
-input pair is common-centroid with dummies, Cc1 and Cc2 are cap_cmim arrays, and
-substrate ties lie within 20 um of every N+ area. The table below gives
+DRC is the kit's KLayout deck, with its latch-up (LU.b) and wide-metal spacing
+rules. The input pair is common-centroid with dummies, Cc1 and Cc2 are cap_cmim
+arrays, and substrate ties lie within 20 um of every N+ area. The table below gives
 the drawn cells' sizes (``make layout``) and areas (``signoff run
 signoff/pga_core.toml``, bounding box). The ladder, test bus, keeper and bias are not drawn yet
 and are simulated with wire estimates, so the area of the whole PGA is not known.

@@ -192,9 +192,12 @@ list as ci_cpu_time.
 The project needs `signoff`, the sign-off command installed on the machine. It
 runs every bench of `signoff/pga.toml` at the corners and mismatch samples of the
 locked limits in `signoff/pga.limits.toml`, and `signoff/pga_core.toml` checks the
-drawn core for DRC, LVS and extraction with one row on each drawn block. Its last
-line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failing item is on the pending list, and is not a sign-off. This revision ends
+drawn core for DRC, LVS and extraction with one row on each drawn block. The DRC
+is the kit's KLayout deck, latch-up (LU.b) and wide-metal spacing rules included.
+The planted fault of `signoff/pga_core.toml`, layout_tie_dropped, draws pga_cmfb
+without the ptap strip of its DDA pair row, which LU.b catches. The last line of a
+run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is on the pending list, and is not a sign-off. This revision ends
 in SIGNOFF OPEN for `signoff/pga.toml`, whose three failing rows stand on the pending
 list with their figures and the designs tried: cm_error_mismatch, the output
 common-mode error at 3 sigma of the mismatch samples (design note 50), kick_24db, the
@@ -234,7 +237,6 @@ The files of the design are listed below.
 | `model/CORNER/pga_model_params.svh` | model parameters of each sign-off corner, written by `make model-params`; the sequencer bench and the records take `model/tt/` |
 | `model/step_tb.sv`, `model/records/` | model benches of the model bench and of the long records |
 | `layout/pga_core.py` | klayout.db script drawing pga_ota and pga_cmfb from the kit's PCells |
-| `layout/rules.py` | the project's own check of LU.b and the wide-metal spacing rules |
 | `benches/` | ngspice testbenches, one per row group |
 | `measure/` | measurement commands run after the benches, tested in `tests/` |
 | `crossings/` | configuration and script of `make crossings` |
