@@ -108,10 +108,10 @@ xgop padp outp eo eob vdd vss pga_testbus_pad
 xgon padn outn eo eob vdd vss pga_testbus_pad
 
 * pad isolation, one resistor shared by both paths of a pad
-* 15 kohm trades the 24 dB margin with the tester's 10 pF on the outputs
-* (42 degrees at 10 kohm, 52 at 20 kohm, loop bench at tt) against the pad
-* time constant, 0.25 us at ss_cold with the gate and rhigh 45% high, which
-* must settle within the 1.5 us from a state change to its strobe at hold = 16.
+* 2 um x 240 um of rppd is 31.0 kohm at tt and 33.8 kohm at ss_cold. It is
+* sized for the 60 degrees that the 24 dB loop needs with the tester's 10 pF
+* on the outputs (row pm_force_24db), against the pad time constant, about
+* 0.37 us at ss_cold with the pad gate, which sets the hold of the test states.
 xrp padp tp_p vss rppd w=2u l=240u b=0
 xrn padn tp_n vss rppd w=2u l=240u b=0
 
