@@ -8,8 +8,10 @@
 * ------------------------------------------------------------------------------
 * Keeper switch
 * ------------------------------------------------------------------------------
-* 2 kohm at ss_cold over the 0.35 to 0.85 V swing keeps the switch's zero with
-* the 2 pF near 40 MHz, and the loop gain above it at -12 dB or less.
+* At ss_cold the switch is 0.3 to 9.8 kohm over the 0.35 to 0.85 V swing, with
+* the peak near 0.55 V where both devices are weak. At the 0.6 V common mode it
+* is 4.2 kohm, which puts its zero with the 2 pF near 19 MHz, where the loop
+* gain with the keeper closed is -12 dB.
 .subckt pga_keeper_switch a b en enb vdd vss
 xn b en  a vss sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xp b enb a vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
