@@ -5,14 +5,14 @@ rppd thermal noise bench
 
 * The default sparse solver is kept on purpose, because KLU breaks .noise.
 
-* unit device of the ladder, driven by a noiseless source with no DC bias, so
-* that no flicker noise appears
+* unit device of the ladder's output segment, driven by a noiseless source
+* with no DC bias, so that no flicker noise appears
 vin in 0 dc 0 ac 1
-xr in out 0 rppd w=2u l=25.525u b=0
+xr in out 0 rppd w=1.5u l=19.15u b=0
 
 * same device at 1 mV to read its resistance at this corner
 vr rin 0 dc 1m
-xrr rin 0 0 rppd w=2u l=25.525u b=0
+xrr rin 0 0 rppd w=1.5u l=19.15u b=0
 
 * temperature of the run in kelvin
 btemp tk 0 v = temper + 273.15
