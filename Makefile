@@ -56,10 +56,11 @@ check: test signoff
 crossings: rtl layout
 	python3 crossings/run.py
 
-# Whole circuit at typical: settling of the 0 dB step and the five gains
+# Whole circuit at typical, nominal devices: settling of the 0 dB step and
+# the five gains
 main: rtl layout
-	signoff sim signoff/pga.toml settle --corner tt
-	signoff sim signoff/pga.toml function --corner tt
+	signoff sim signoff/pga.toml settle --corner tt --samples 0
+	signoff sim signoff/pga.toml function --corner tt --samples 0
 	@awk 'NR > 1 { printf "code %d  gain %8.4f dB\n", $$1, 20 * log($$3 / $$2) / log(10) }' \
 	    build/signoff/pga.sim.function/spec/function/tt/function.dat
 
