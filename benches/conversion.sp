@@ -62,9 +62,10 @@ xadcn outn topn samp sampb vdd 0 adc_input
 .control
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save v(outp) v(outn) v(topp) v(topn) v(xpga.xkeep.kp) v(xpga.xkeep.kn)
-tran 0.5n 26.1u 0 2n
+* the last reading is at 26.02 us
+tran 0.5n 26.03u 0 5n
 wrdata conversion.dat v(outp)-v(outn) v(topp)-v(topn)
 
 * held samples, 20 ns after each switch opens
