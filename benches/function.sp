@@ -15,7 +15,8 @@ rcm   vcm_s vcm 50
 iref  vdd iref pwl(0 0 1u 5u)
 
 * ---- controller inputs, clock stopped ----------------------------------------
-* gain steps 0 to 4 every 6 us with clk low
+* gain steps 0 to 4 every 6 us with clk low; outputs 25 ns after an input
+.param ctl_delay=25n
 vclk  clk_s   0 0
 rclk  clk_s   ctl_clk 1k
 vrst  rst_s   0 pwl(0 0 1u {vdd})

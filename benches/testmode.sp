@@ -17,7 +17,9 @@ rcm   vcm_s vcm 50
 iref  vdd iref pwl(0 0 1u 5u)
 
 * ---- controller inputs ---------------------------------------------------------
-* reset held for 8 us in test mode (idle state) while the bias starts
+* reset held for 8 us in test mode (idle state) while the bias starts; outputs
+* leave 45 ns after a clock edge, above the 40 ns maximum step
+.param ctl_delay=45n
 *
 * The clock is the 10 MHz pulse with 1 ns edges written as a function of time.
 * A pulse source makes each edge a breakpoint, which costs about 20 time points
@@ -73,9 +75,9 @@ radc   adc_s adc_samp 1k
 xadcp outp topp samp sampb vdd 0 adc_input
 xadcn outn topn samp sampb vdd 0 adc_input
 
-* maximum step 20 ns, below the controller's 25 ns output delay (ctrl.spice),
-* and at least two time points in each half clock
-.tran 5n {tdone + 5.2u} 0 20n uic
+* maximum step 40 ns, below the controller's 45 ns output delay, and at least
+* one time point in each half clock
+.tran 5n {tdone + 5.2u} 0 40n uic
 
 .control
 set wr_singlescale

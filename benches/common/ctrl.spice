@@ -28,12 +28,12 @@ actl [ctl_d_clk ctl_d_rst_n ctl_d_test_en
 +     ctl_d_fpos ctl_d_fneg ctl_d_fcom ctl_d_psense ctl_d_pout ctl_d_strobe ctl_d_done]
 +    ctl_cosim
 *
-* Outputs leave 25 ns after the clock edge that Icarus has seen. With a delay
-* longer than the bench's maximum time step, d_cosim never cuts back an analog
-* step after Icarus has run ahead, so Icarus is never asked to step back in
-* time ("time reversal in Icarus Shim VPI"). Keep every bench's maximum step
-* below 25 ns.
-.model ctl_cosim d_cosim simulation="ivlng" delay=25n sim_args=["$ROOT/build/rtl/pga_ctrl.vvp"]
+* Outputs leave ctl_delay after the clock edge that Icarus has seen, and each
+* bench that includes this file sets ctl_delay. With a delay longer than the
+* bench's maximum time step, d_cosim never cuts back an analog step after
+* Icarus has run ahead, so Icarus is never asked to step back in time ("time
+* reversal in Icarus Shim VPI"). Keep ctl_delay above the maximum step.
+.model ctl_cosim d_cosim simulation="ivlng" delay={ctl_delay} sim_args=["$ROOT/build/rtl/pga_ctrl.vvp"]
 
 * ----------------------------------------------------------------------------
 * Output bridges
