@@ -52,10 +52,12 @@ xpga  vdd 0 inp inn outp outn adc_samp vcm iref force_p force_n tp_p tp_n
 * the keeper allows. The change at 7 us leaves the keeper holding the old
 * sample when it closes at 8 us, the largest kick; the sample at 10 us must
 * match the settled one at 16 us, and likewise at 20 and 26 us.
-vadc   adc_s 0 pulse({vdd} 0 2u 1n 1n 999n 2u)
+* track = 1 holds adc_samp high and the ADC's switch closed throughout.
+.param track=0
+vadc   adc_s 0 pulse({vdd} {vdd*track} 2u 1n 1n 999n 2u)
 radc   adc_s adc_samp 1k
-vsamp  samp  0 pulse({vdd} 0 2u 1n 1n 999n 2u)
-vsampb sampb 0 pulse(0 {vdd} 2u 1n 1n 999n 2u)
+vsamp  samp  0 pulse({vdd} {vdd*track} 2u 1n 1n 999n 2u)
+vsampb sampb 0 pulse(0 {vdd*(1-track)} 2u 1n 1n 999n 2u)
 xadcp outp topp samp sampb vdd 0 adc_input
 xadcn outn topn samp sampb vdd 0 adc_input
 
@@ -91,5 +93,29 @@ echo "rise_err_mv = $&rise_err_mv"
 echo "fall_err_mv = $&fall_err_mv"
 echo "kick_step_mv = $&kick_step_mv"
 echo "kick_24db_mv = $&kick_24db_mv"
+
+* ---- the same step with the ADC tracking throughout -------------------------
+* No conversion and no kick, so the samples at the same instants hold the
+* step's own settling error.
+alterparam track=1
+reset
+* reset drops the options set above
+option method=gear reltol=1e-4 klu
+save v(topp) v(topn)
+tran 0.5n 26.03u 0 20n
+let held = v(topp)-v(topn)
+meas tran step_rise_hit find held at=10.02u
+meas tran step_rise_ref find held at=16.02u
+meas tran step_fall_hit find held at=20.02u
+meas tran step_fall_ref find held at=26.02u
+let step_rise_err_mv = 1000*(step_rise_hit - step_rise_ref)
+let step_fall_err_mv = 1000*(step_fall_hit - step_fall_ref)
+let step_24db_mv = abs(step_rise_err_mv)
+if abs(step_fall_err_mv) > step_24db_mv
+  let step_24db_mv = abs(step_fall_err_mv)
+end
+echo "step_rise_err_mv = $&step_rise_err_mv"
+echo "step_fall_err_mv = $&step_fall_err_mv"
+echo "step_24db_mv = $&step_24db_mv"
 .endc
 .end
