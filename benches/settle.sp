@@ -67,7 +67,7 @@ xpren  presn pre topn 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=
 .control
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save v(outp) v(outn) v(vdd) v(adc_samp) v(xpga.xkeep.en)
 tran 0.1n 9.4u 0 0.5n
 wrdata settle.dat v(outp)-v(outn)
