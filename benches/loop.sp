@@ -32,6 +32,7 @@ xadcn outn topn samp sampb vdd 0 adc_input
 .control
 set wr_singlescale
 set wr_vecnames
+option klu
 op
 let vh = v(vdd)
 set vhi = "$&vh"
