@@ -15,7 +15,8 @@ rcm   vcm_s vcm 50
 iref  vdd iref pwl(0 0 1u 5u)
 
 * ---- controller inputs, clock stopped ----------------------------------------
-* gain steps 0 to 4 every 6 us with clk low; outputs 25 ns after an input
+* gain steps 0 to 4 every 6 us with clk low; outputs 25 ns after an input,
+* above the 20 ns maximum step
 .param ctl_delay=25n
 vclk  clk_s   0 0
 rclk  clk_s   ctl_clk 1k
@@ -82,7 +83,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save v(inp) v(inn) v(outp) v(outn)
-tran 2n 36u 0 5n uic
+tran 2n 36u 0 20n uic
 linearize v(inp) v(inn) v(outp) v(outn)
 let vind = v(inp)-v(inn)
 let voutd = v(outp)-v(outn)
