@@ -58,7 +58,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save v(outp) v(outn) v(vcm)
-tran 5n 30u uic
+tran 5n 30u 0 20n uic
 wrdata startup.dat v(outp) v(outn) v(vcm)
 .endc
 .end
