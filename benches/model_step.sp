@@ -67,7 +67,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save v(outp) v(outn)
-tran 0.1n ${stop} 0 0.5n
+tran 0.1n ${stop} 0 2n
 wrdata ${out} v(outp)-v(outn)
 .endc
 .end
