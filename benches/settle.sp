@@ -69,7 +69,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 klu
 save v(outp) v(outn) v(vdd) v(adc_samp) v(xpga.xkeep.en)
-tran 0.1n 9.4u 0 0.5n
+tran 0.1n 9.4u 0 2n
 wrdata settle.dat v(outp)-v(outn)
 
 * keeper delay, adc_samp falling to the keeper's NMOS gate rising, both at vdd/2
