@@ -42,13 +42,14 @@ XRcm1a1 n1a m1a1 vss rhigh w=0.5u l=680u b=0
 XRcm1a2 m1a1 cm1s vss rhigh w=0.5u l=680u b=0
 XRcm1b1 n1b m1b1 vss rhigh w=0.5u l=680u b=0
 XRcm1b2 m1b1 cm1s vss rhigh w=0.5u l=680u b=0
-* 1 pF lead across the cm1 half of each sense resistor damps the stage-1
-* loop, whose gain of 100 to 150 against the node-1 and cm1 poles rang at
-* 0.2 to 0.4 MHz: its margin goes from 35 to 55 deg at ss_cold. The node-1
-* half keeps the lead 2 Mohm away from node 1, so the differential margin
-* does not move. 0.5 pF gave the same margin but twice the 24 dB kick error
-XCl1a m1a1 cm1s cap_cmim w=25.8u l=25.8u
-XCl1b m1b1 cm1s cap_cmim w=25.8u l=25.8u
+* 0.5 pF lead across the cm1s half of each sense resistor puts a zero
+* near the crossover of the stage-1 loop, whose gain of 100 to 150 against
+* the node-1 and cm1 poles gave 32 deg at ss_cold. The node-1 half keeps the
+* lead 2 Mohm away from node 1, so the differential margin does not move.
+* A larger lead speeds the loop up and worsens the slow residue of the
+* full-scale step
+XCl1a m1a1 cm1s cap_cmim w=18.2u l=18.2u
+XCl1b m1b1 cm1s cap_cmim w=18.2u l=18.2u
 
 * ---- stage 2: common-source PMOS -------------------------------------------
 * 12.4 uA a side, more than half the tail, so node 2 follows the whole tail
@@ -63,9 +64,15 @@ XM5b  n2b n1b vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u p
 * with the low cascode source that the 0.35 V output swing allows
 XM6a  n2a cm2 s6a vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
 XM6b  n2b cm2 s6b vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.7u pd=14.7u
-* 2 Mohm each, for the same reason as at node 1
-XRcm2a n2a cm2s vss rhigh w=0.5u l=680u b=0
-XRcm2b n2b cm2s vss rhigh w=0.5u l=680u b=0
+* 2 Mohm each, for the same reason as at node 1, in two halves with a
+* 1 pF lead across the cm2s half, which lifts both local loops' margins
+* by 10 to 15 deg
+XRcm2a1 n2a m2a1 vss rhigh w=0.5u l=340u b=0
+XRcm2a2 m2a1 cm2s vss rhigh w=0.5u l=340u b=0
+XRcm2b1 n2b m2b1 vss rhigh w=0.5u l=340u b=0
+XRcm2b2 m2b1 cm2s vss rhigh w=0.5u l=340u b=0
+XCl2a m2a1 cm2s cap_cmim w=25.8u l=25.8u
+XCl2b m2b1 cm2s cap_cmim w=25.8u l=25.8u
 * same degeneration as the driver, so the pair stays a 1:1 mirror
 XRs6a s6a vss vss rppd w=1u l=22u b=0
 XRs6b s6b vss vss rppd w=1u l=22u b=0
@@ -98,13 +105,13 @@ XMza  n1a vrc za1 vss sg13_lv_nmos w=5.15u l=1u as=1.75p ad=1.75p ps=10.98u pd=1
 XMzb  n1b vrc zb1 vss sg13_lv_nmos w=5.15u l=1u as=1.75p ad=1.75p ps=10.98u pd=10.98u
 XRza  za1 za2 vss rppd w=1u l=20u b=0
 XRzb  zb1 zb2 vss rppd w=1u l=20u b=0
-* 11.5 pF a side puts the Rc zero near 1.6 MHz at tt and 1.35 MHz at
-* ss_hot. A lower zero buys margin at ff_cold but leaves a larger slow
-* residue at 700 ns: 12.4 pF gave 0.095% at ss_hot on the schematic. n2
-* takes the top plate, so the bottom plate's capacitance to substrate is
-* on za2
-XCc2a n2a za2 cap_cmim w=87.5u l=87.5u
-XCc2b n2b zb2 cap_cmim w=87.5u l=87.5u
+* 12.1 pF a side puts the Rc zero near 1.5 MHz at tt. A lower zero buys
+* margin at ff_cold but leaves a larger slow residue at 700 ns, and so
+* does a higher one: with the leads drawn, 11.8 pF gave 0.068% and 11.2 pF
+* 0.118% at ss_hot. n2 takes the top plate, so the bottom plate's
+* capacitance to substrate is on za2
+XCc2a n2a za2 cap_cmim w=92u l=87.5u
+XCc2b n2b zb2 cap_cmim w=92u l=87.5u
 
 * ---- compensation: Cc1 into the stage-3 cascode, same half -----------------
 * 1.2 pF; each extra 0.1 pF lowers crossover by about 1% and adds about

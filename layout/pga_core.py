@@ -49,6 +49,10 @@ SHIELD    = "vss"
 # other, which turned each output step into a common-mode kick.
 SENSE     = {"cm1s", "cm1", "cm2s", "cm2"}
 
+# lead capacitor sides, as in the schematic
+LEAD1     = 18.2
+LEAD2     = 25.8
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -474,11 +478,16 @@ def ota_rows():
         Chain("rppd", 1, 20, 1, "za1", "za2"), Chain("rppd", 1, 20, 1, "zb1", "zb2"),
     ])
 
-    # stage-1 sense resistors in two halves, the lead across the cm1s half
+    # Sense resistors in two halves, with each lead across the half at the
+    # sense node. The leads sit in this row so that the sense and mid nets
+    # need no spine.
     rhigh_row = Row("r", [
         Chain("rhigh", 0.5, 680, 16, "n1a", "m1a1"), Chain("rhigh", 0.5, 680, 16, "m1a1", "cm1s"),
-        Chain("rhigh", 0.5, 680, 16, "m1b1", "cm1s"), Chain("rhigh", 0.5, 680, 16, "n1b", "m1b1"),
-        Chain("rhigh", 0.5, 680, 16, "n2a", "cm2s"), Chain("rhigh", 0.5, 680, 16, "n2b", "cm2s"),
+        Chain("rhigh", 0.5, 680, 16, "cm1s", "m1b1"), Chain("rhigh", 0.5, 680, 16, "m1b1", "n1b"),
+        Chain("rhigh", 0.5, 340, 8, "n2a", "m2a1"), Chain("rhigh", 0.5, 340, 8, "m2a1", "cm2s"),
+        Chain("rhigh", 0.5, 340, 8, "cm2s", "m2b1"), Chain("rhigh", 0.5, 340, 8, "m2b1", "n2b"),
+        Space(4), Mim(LEAD1, LEAD1, "m1a1", "cm1s"), Space(4), Mim(LEAD1, LEAD1, "m1b1", "cm1s"),
+        Space(4), Mim(LEAD2, LEAD2, "m2a1", "cm2s"), Space(4), Mim(LEAD2, LEAD2, "m2b1", "cm2s"),
     ])
 
     # PMOS loads ABBA, stage 2 ABBA, output loads side by side
@@ -496,9 +505,8 @@ def ota_rows():
     # one bottom plate, and that plate is za2: its 100 fF to substrate costs
     # the same phase margin there as on n2 but less crossover at ss_hot.
     caps = Row("c", [Mim(27.9, 27.9, "n1a", "c3a"), Space(6), Mim(27.9, 27.9, "n1b", "c3b"),
-                     Space(6), MimBank(43.75, 87.5, 2, "n2a", "za2"),
-                     Space(6), MimBank(43.75, 87.5, 2, "n2b", "zb2"),
-                     Space(6), Mim(25.8, 25.8, "m1a1", "cm1s"), Space(6), Mim(25.8, 25.8, "m1b1", "cm1s")])
+                     Space(6), MimBank(46.0, 87.5, 2, "n2a", "za2"),
+                     Space(6), MimBank(46.0, 87.5, 2, "n2b", "zb2")])
     return [input_row, stage_row, rppd_row, rhigh_row, pmos_row, caps]
 
 
@@ -540,8 +548,8 @@ def cmfb_rows():
 CELLS = {
     "pga_ota":  (ota_rows,  ["vip", "vin", "outp", "outn", "vcmfb", "vbn", "vbnc1", "vbnc", "vrc",
                              "cm1s", "cm1", "cm2s", "cm2", "vdd", "vss"],
-                 (["n1a", "c3a", "k1a", "vip", "s6a", "s7a", "za1", "n2a", "za2", "m1a1", "outn"],
-                  ["n1b", "c3b", "k1b", "vin", "s6b", "s7b", "zb1", "n2b", "zb2", "m1b1", "outp"]),
+                 (["n1a", "c3a", "k1a", "vip", "s6a", "s7a", "za1", "n2a", "za2", "m1a1", "m2a1", "outn"],
+                  ["n1b", "c3b", "k1b", "vin", "s6b", "s7b", "zb1", "n2b", "zb2", "m1b1", "m2b1", "outp"]),
                  {"n1a", "n1b", "c3a", "c3b", "za2", "zb2", "n2a", "n2b", "vip", "vin"}),
     "pga_cmfb": (cmfb_rows, ["outp", "outn", "vcm", "vcmfb", "vbn", "vdd", "vss"],
                  (["outp", "dp", "ta"], ["outn", "dn", "tb"]), set()),
