@@ -43,10 +43,12 @@ def recover(time, v, t_event, band, final_window=50e-9):
     if np.any(np.abs(v[tail] - final) > band):
         raise data.MeasureError("not settled: the last 10% of the record "
                                 "leaves the band")
+    # a kick that never happened must not pass as instant recovery
     after = time >= t_event
     deviation = v[after] - final
     if np.all(np.abs(deviation) <= band):
-        return [("settle_ns", 0.0)]
+        raise data.MeasureError(f"no disturbance: nothing after {t_event:g} s "
+                                f"leaves the band of {band:g} V")
     settled = data.last_entry(time[after], deviation, band)
     return [("settle_ns", (settled - t_event) * 1e9)]
 

@@ -204,6 +204,82 @@ def test_band_recovery_unsettled_fails(capsys, tmp_path):
     assert "not settled" in err
 
 
+def kicked(amplitude, tau, t_kick, stop=3e-6, level=0.5):
+    time = np.arange(0, stop, 0.2e-9)
+    since = time - t_kick
+    return time, level + np.where(since >= 0,
+                                  amplitude * np.exp(-np.clip(since, 0, None) / tau),
+                                  0.0)
+
+
+@pytest.mark.parametrize("amplitude, tau, settle_ns", [
+    (0.040, 150e-9, 150 * math.log(40)),
+    (-0.040, 300e-9, 300 * math.log(40)),
+])
+def test_band_recovery_amplitude_and_time_constant(capsys, tmp_path, amplitude,
+                                                   tau, settle_ns):
+    # 553.3 ns and 1106.7 ns into a 1 mV band
+    time, v = kicked(amplitude, tau, 600e-9, stop=4e-6)
+    got = figures(capsys, "--file", write(tmp_path / "kick.dat", time, v),
+                  "--t-step", 600e-9, "--band", 1e-3, "--prefix", "kick_")
+    assert got == {"kick_settle_ns": pytest.approx(settle_ns, abs=1)}
+
+
+def test_band_recovery_counts_from_the_event(capsys, tmp_path):
+    # the kick comes 100 ns after the event and is timed from the event
+    time, v = kicked(0.1, TAU, 600e-9)
+    got = figures(capsys, "--file", write(tmp_path / "kick.dat", time, v),
+                  "--t-step", 500e-9, "--band", 1e-3)
+    assert got["settle_ns"] == pytest.approx(100 + TAU * math.log(100) * 1e9,
+                                             abs=1)
+
+
+def test_band_flat_record_fails(capsys, tmp_path):
+    time = np.arange(0, 2e-6, 0.2e-9)
+    err = failure(capsys, "--file", write(tmp_path / "flat.dat", time,
+                                          0.5 + 0 * time),
+                  "--t-step", 500e-9, "--band", 1e-3, "--prefix", "kick_")
+    assert "no disturbance" in err
+
+
+def test_band_kick_inside_the_band_fails(capsys, tmp_path):
+    time, v = kicked(0.8e-3, TAU, 500e-9)
+    err = failure(capsys, "--file", write(tmp_path / "kick.dat", time, v),
+                  "--t-step", 500e-9, "--band", 1e-3)
+    assert "no disturbance" in err
+
+
+def test_band_kick_before_the_event_fails(capsys, tmp_path):
+    # the kick has died out by 1.2 us, so the event at 1.5 us sees nothing
+    time, v = kicked(0.1, TAU, 200e-9)
+    err = failure(capsys, "--file", write(tmp_path / "kick.dat", time, v),
+                  "--t-step", 1.5e-6, "--band", 1e-3)
+    assert "no disturbance" in err
+
+
+def test_band_missing_file_fails(capsys, tmp_path):
+    err = failure(capsys, "--file", tmp_path / "absent.dat",
+                  "--t-step", 500e-9, "--band", 1e-3)
+    assert "no such file" in err
+
+
+def test_band_garbled_file_fails(capsys, tmp_path):
+    time, v = kicked(0.1, TAU, 500e-9)
+    path = pathlib.Path(write(tmp_path / "kick.dat", time, v))
+    lines = path.read_text().splitlines()
+    lines[2000] = lines[2000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    err = failure(capsys, "--file", path, "--t-step", 500e-9, "--band", 1e-3)
+    assert "not numeric" in err
+
+
+def test_band_truncated_file_fails(capsys, tmp_path):
+    path = tmp_path / "kick.dat"
+    path.write_text("time v\n0 0.5\n")
+    err = failure(capsys, "--file", path, "--t-step", 500e-9, "--band", 1e-3)
+    assert "fewer than two data rows" in err
+
+
 def test_until_before_record_fails(capsys, tmp_path):
     time, v = slewed_step(0.0, 1.0)
     err = failure(capsys, "--file", write(tmp_path / "s.dat", time + 1e-6, v),

@@ -57,7 +57,9 @@ the settling band. The transient needs a maximum step well below the settling ba
 time resolution (0.5 ns is usual). With `--residue-at`, residue_pct is the largest
 |v - final| from that time after the step to the end, in percent of the step.
 `--until` cuts the record before a later event, and `--band` instead measures the
-recovery from a disturbance with no step into an absolute band.
+recovery from a disturbance with no step into an absolute band. With `--band`, the
+record must leave the band somewhere after `--t-step`, or the command fails, so an
+event that did not happen cannot pass as an instant recovery.
 
 ### 3.2 loopgain
 
