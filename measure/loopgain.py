@@ -7,8 +7,6 @@ import numpy as np
 
 from measure import data
 
-# Printed as gm_db when the phase never reaches -180 degrees in the sweep.
-NO_PHASE_CROSSING_DB = 999.0
 START_PHASE_DEG = 30.0
 
 
@@ -63,15 +61,37 @@ def measure(freq, loop):
     phase_margin, crossover = min(margins)
 
     # -180 degree crossings, worst margin
-    gain_margin = NO_PHASE_CROSSING_DB
+    margins = []
     for k in _crossings(phase, -180.0):
         fraction = (phase[k] + 180) / (phase[k] - phase[k + 1])
-        gain = gain_db[k] + fraction * (gain_db[k + 1] - gain_db[k])
-        gain_margin = min(gain_margin, -gain)
+        margins.append(-(gain_db[k] + fraction * (gain_db[k + 1] - gain_db[k])))
+    if not margins:
+        margins.append(gain_margin_bound(gain_db, phase))
 
     return [("pm_deg", phase_margin),
             ("fc_mhz", crossover / 1e6),
-            ("gm_db", gain_margin)]
+            ("gm_db", min(margins))]
+
+
+def reaches_180(loop):
+    return _crossings(np.degrees(np.unwrap(np.angle(loop))), -180.0).size > 0
+
+
+def gain_margin_bound(gain_db, phase):
+    """Lower bound of the gain margin when the phase stays above -180 degrees.
+
+    The -180 degree crossing then lies beyond the sweep. The bound is minus
+    the highest |L| above the last unity-gain crossing from the point of
+    lowest phase on, which is -20 log10 |L| at the sweep's end for a loop
+    whose |L| and phase both fall; it holds as long as |L| keeps falling
+    beyond the sweep.
+    """
+    if gain_db[-1] >= 0:
+        raise data.MeasureError("the sweep ends with |L| at or above 1, so no "
+                                "point lies above crossover for a gain margin")
+    above = np.flatnonzero(gain_db >= 0)[-1] + 1
+    lowest = above + np.argmin(phase[above:])
+    return -np.max(gain_db[lowest:])
 
 
 def main(argv=None):
@@ -94,6 +114,12 @@ def main(argv=None):
     if args.beta is not None:
         figures.append(("gain_db", 20 * np.log10(abs(loop[0]) / args.beta)))
     data.report(figures, args.prefix)
+
+    if not args.gain_only and not reaches_180(loop):
+        name = args.prefix + named([("gm_db", 0)], args.loop)[0][0]
+        print(f"loopgain: {name} is a lower bound: the phase stays above "
+              f"-180 deg up to {table[-1, 0]:g} Hz, so it is minus the highest "
+              "|L| above crossover from the lowest phase on", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -84,10 +84,17 @@ def test_ngspice_two_pole_loop(capsys):
     margin = 180 - math.degrees(math.atan(crossover / pole1)
                                 + math.atan(crossover / pole2))
 
-    result = figures(capsys, "--file", CASES / "measure_ac_loop.dat")
+    # the phase stays above -180 degrees, so gm_db is the bound at 1 GHz,
+    # 1000 / (1e9/1k x 1e9/10meg) = 1e-5
+    code = data.run(loopgain.main, ["--file", str(CASES / "measure_ac_loop.dat")])
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    result = {name: float(value) for name, value in
+              (line.split(" = ") for line in output.out.splitlines())}
     assert result["fc_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
     assert result["pm_deg"] == pytest.approx(margin, abs=0.2)
-    assert result["gm_db"] == loopgain.NO_PHASE_CROSSING_DB
+    assert result["gm_db"] == pytest.approx(100, abs=0.01)
+    assert "gm_db is a lower bound" in output.err
 
 
 def test_three_pole_loop(capsys, tmp_path):
@@ -109,6 +116,90 @@ def test_three_pole_loop(capsys, tmp_path):
     assert result["pm_deg"] == pytest.approx(180 + phase(crossover), abs=0.3)
     assert result["gm_db"] == pytest.approx(
         -20 * math.log10(magnitude(phase_crossing)), abs=0.2)
+
+
+# Three equal poles at 1 MHz and a gain of 2: the phase is -180 degrees at
+# sqrt(3) MHz, where |L| = 2 / 8, so the gain margin is 20 log10 4 = 12.04 dB.
+# |L| = 1 at sqrt(2^(2/3) - 1) = 0.766 MHz.
+EQUAL_POLES = (1e6, 1e6, 1e6)
+
+
+def equal_pole_loop(top, points_per_decade=40):
+    decades = math.log10(top)
+    freq = np.logspace(0, decades, round(decades * points_per_decade) + 1)
+    return freq, poles_loop(freq, 2.0, EQUAL_POLES)
+
+
+def test_three_equal_poles_wide_sweep(capsys, tmp_path):
+    freq, loop = equal_pole_loop(1e9)
+    code = data.run(loopgain.main, ["--file", write(tmp_path / "l.dat", freq, loop)])
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    assert "bound" not in output.err
+    result = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(result["gm_db"]) == pytest.approx(20 * math.log10(4), abs=0.2)
+    assert float(result["fc_mhz"]) == pytest.approx(math.sqrt(2 ** (2 / 3) - 1),
+                                                    rel=0.01)
+
+
+@pytest.mark.parametrize("top", [1e6, 1.5e6])
+def test_three_equal_poles_short_sweep_gives_a_bound(capsys, tmp_path, top):
+    # swept to below sqrt(3) MHz: -20 log10 |L(top)|, 3.01 dB at 1 MHz
+    freq, loop = equal_pole_loop(top, points_per_decade=200)
+    code = data.run(loopgain.main, ["--file", write(tmp_path / "l.dat", freq, loop),
+                                    "--loop", "dm", "--prefix", "open_"])
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    result = {name: float(value) for name, value in
+              (line.split(" = ") for line in output.out.splitlines())}
+    bound = -20 * math.log10(2 / (1 + (top / 1e6) ** 2) ** 1.5)
+    assert result["open_gm_dm_db"] == pytest.approx(bound, abs=1e-6)
+    assert result["open_gm_dm_db"] < 20 * math.log10(4) - 1
+    assert "open_gm_dm_db is a lower bound" in output.err
+    assert "999" not in output.out
+
+
+@pytest.mark.parametrize("at_30meg, at_300meg", [(-12, -20), (-20, -12)])
+def test_bound_takes_the_highest_gain_from_the_lowest_phase(capsys, tmp_path,
+                                                            at_30meg, at_300meg):
+    # |L| falls through 1 at 1 MHz; the phase comes closest to -180 degrees
+    # at 30 MHz and recovers, and |L| is -12 dB there or at 300 MHz
+    freq, loop = knotted_loop(
+        [(1, 60), (1e3, 60), (1e6, 0), (1e7, -30), (3e7, at_30meg),
+         (1e8, -30), (3e8, at_300meg), (1e9, -40)],
+        [(1, 0), (1e4, -90), (1e6, -120), (3e7, -175), (1e9, -150)])
+    result = figures(capsys, "--file", write(tmp_path / "l.dat", freq, loop))
+    assert result["gm_db"] == pytest.approx(12, abs=1e-6)
+
+
+def test_bound_is_taken_above_the_last_crossing(capsys, tmp_path):
+    # |L| dips below 1 at 1 MHz, rises to +6 dB at 2 MHz with the phase at
+    # -178 degrees, and falls through 1 again at 4 MHz; above that the phase
+    # is lowest at 100 MHz, where |L| is -50 log10(25) / log10(250) dB
+    freq, loop = knotted_loop(
+        [(1, 60), (1e5, 20), (1e6, 0), (2e6, 6), (4e6, 0), (1e9, -50)],
+        [(1, 0), (1e5, -90), (2e6, -178), (4e6, -150), (1e8, -170),
+         (1e9, -160)])
+    result = figures(capsys, "--file", write(tmp_path / "l.dat", freq, loop))
+    assert result["gm_db"] == pytest.approx(
+        50 * math.log10(25) / math.log10(250), abs=1e-4)
+
+
+def test_sweep_ending_at_crossover_fails(capsys, tmp_path):
+    # the last point is the unity-gain crossing itself
+    freq = np.logspace(0, 6, 121)
+    loop = 1e6 / freq * np.exp(-1j * np.radians(90 * freq / (freq + 1e3)))
+    loop[-1] = -1j
+    err = failure(capsys, "--file", write(tmp_path / "l.dat", freq, loop))
+    assert "never crosses 1" in err
+
+
+def test_sweep_ending_above_1_fails(capsys, tmp_path):
+    # |L| dips below 1 and the sweep ends with it above 1 again
+    freq, loop = knotted_loop([(1, 60), (1e5, 20), (1e6, -3), (2e6, 6), (1e9, 6)],
+                              [(1, 0), (1e5, -90), (1e9, -170)])
+    err = failure(capsys, "--file", write(tmp_path / "l.dat", freq, loop))
+    assert "no point lies above crossover" in err
 
 
 @pytest.mark.parametrize("phase_knots, crossover, gain_margin", [

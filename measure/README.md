@@ -67,8 +67,14 @@ The file holds the return ratio L, with L(0) positive real (within 30 degrees) f
 negative feedback, so the bench negates its probe ratio where needed. Crossings are
 interpolated linearly in log frequency. Where |L| crosses 1 more than once, the
 crossing with the smallest phase margin is reported. The gain margin is the smallest
-of -20 log10 |L| over the crossings of -180 degrees by the unwrapped phase. When the
-phase never reaches -180 degrees in the sweep, gm_db is printed as 999.
+of -20 log10 |L| over the crossings of -180 degrees by the unwrapped phase.
+
+When the phase never reaches -180 degrees in the sweep, gm_db is a lower bound and a
+note on stderr says so. It is minus the highest |L| in dB above the last unity-gain
+crossing, taken from the point of lowest phase to the end of the sweep, which is
+-20 log10 |L| at the last frequency when |L| and the phase both fall. The bound
+holds as long as |L| keeps falling beyond the sweep. A sweep that ends with |L| at or
+above 1 has no point above crossover and fails.
 
 ### 3.3 gains
 
