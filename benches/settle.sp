@@ -63,7 +63,7 @@ vsampb sampb 0 pwl(0 0 5u 0 5.001u {vdd} 5.5u {vdd} 5.501u 0 6.5u 0 6.501u {vdd}
 xadcp outp topp samp sampb vdd 0 adc_input
 xadcn outn topn samp sampb vdd 0 adc_input
 
-* preset gates, on from 6.6 to 8.4 us
+* preset gates, on from 6.6 to 8.4 us, to +0.5 V against the -0.5 V output
 vpre   pre  0 pwl(0 0 6.6u 0 6.601u {vdd} 8.4u {vdd} 8.401u 0)
 vpreb  preb 0 pwl(0 {vdd} 6.6u {vdd} 6.601u 0 8.4u 0 8.401u {vdd})
 vpresp presp 0 0.85
