@@ -33,7 +33,6 @@ xadcn outn topn samp sampb vdd 0 adc_input
 .control
 set wr_singlescale
 set wr_vecnames
-option klu
 
 * ---- common-mode error over +-0.5 V of differential output ------------------
 dc vinp 0.35 0.85 0.01
