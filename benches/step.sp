@@ -69,7 +69,8 @@ xprepn presn preb topn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u 
 .control
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 klu
+* default solver: KLU lost the operating point of one ss_cold sample
+option method=gear reltol=1e-4
 save v(outp) v(outn)
 tran 0.1n 5u 0 2n
 wrdata step.dat v(outp)-v(outn)
