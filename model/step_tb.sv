@@ -8,12 +8,19 @@
 module step_tb;
 
     // ---- stimulus as in the transistor step -------------------------------------
-    // step at 1.5 us with a 1 ns edge, ADC tracking from 1 us; +code, +swing
-    // (each input's half step, V) and +end_ns select the case, 0 dB by default
-    localparam real T_STEP_NS = 1500.0;
-    localparam real T_SAMP_NS = 1000.0;
-    localparam real T_SAVE_NS = 1400.0;
-    localparam real SAVE_NS   = 0.5;
+    // step at 1.5 us with a 1 ns edge, ADC tracking; +code, +swing (each
+    // input's half step, V) and +end_ns select the case, 0 dB by default
+    localparam real T_STEP_NS   = 1500.0;
+    localparam real T_SAVE_NS   = 1400.0;
+    localparam real SAVE_NS     = 0.5;
+
+    // The transistor deck starts from its operating point, with the ADC and
+    // keeper capacitors charged to the output, but the model's states start
+    // at zero. The model therefore runs this long ahead of the deck's time 0,
+    // with the ADC tracking throughout, and the record is written in the
+    // deck's time. A switch event in the model at 1 us would share charge
+    // with a capacitor held at 0 V and ring into the 24 dB step.
+    localparam real T_RUN_IN_NS = 20000.0;
 
     integer code;
     real    swing, end_ns;
@@ -48,14 +55,13 @@ module step_tb;
         force_n  = 0.6;
         inp      = 0.6 - swing;
         inn      = 0.6 + swing;
-        adc_samp = 1'b0;
+        adc_samp = 1'b1;
         sel      = 5'b00001 << code;
     end
 
     // input edge
     initial begin
-        #(T_SAMP_NS) adc_samp = 1'b1;
-        #(T_STEP_NS - T_SAMP_NS);
+        #(T_RUN_IN_NS + T_STEP_NS);
         repeat (10) begin
             #0.1;
             inp = inp + swing / 5.0;
@@ -71,9 +77,9 @@ module step_tb;
         if (file == 0)
             $fatal(1, "step_tb: cannot write %s", file_name);
         $fdisplay(file, "time v");
-        #(T_SAVE_NS);
-        while ($realtime < end_ns) begin
-            $fdisplay(file, "%.6e %.9e", $realtime * 1e-9, outp - outn);
+        #(T_RUN_IN_NS + T_SAVE_NS);
+        while ($realtime - T_RUN_IN_NS < end_ns) begin
+            $fdisplay(file, "%.6e %.9e", ($realtime - T_RUN_IN_NS) * 1e-9, outp - outn);
             #(SAVE_NS);
         end
         $fclose(file);
