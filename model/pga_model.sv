@@ -17,9 +17,9 @@ module pga_model #(
     parameter real A0        = 0.0,     // open-loop DC gain
     parameter real F_P1      = 0.0,     // dominant pole, Hz
     parameter real F_Z       = 0.0,     // Rc zero, Hz
-    parameter real F_Z2      = 0.0,     // higher zero, Hz
+    parameter real F_Z2      = 0.0,     // higher zero, Hz, 0 for none
     parameter real F_P3      = 0.0,     // higher poles, Hz
-    parameter real F_P4      = 0.0,
+    parameter real F_P4      = 0.0,     // 0 for none
     parameter real R_OUT     = 0.0,     // output node resistance, ohm
     parameter real C_OUT     = 0.0,     // output node capacitance without load, F
     parameter real GM1       = 0.0,     // input device transconductance, S
@@ -71,13 +71,15 @@ module pga_model #(
     // Parameter check
     // -------------------------------------------------------------------------
     // Every parameter of the PGA comes from block simulations at one corner,
-    // so a zero means that none was given.
+    // so a zero means that none was given. F_Z2 and F_P4 are the exception:
+    // the fit can place either one far above its band, and 0 leaves that
+    // factor out.
     initial begin
         if (TAP_0 <= 0.0 || TAP_1 <= 0.0 || TAP_2 <= 0.0 || TAP_3 <= 0.0
             || TAP_4 <= 0.0 || R_LADDER <= 0.0)
             $fatal(1, "pga_model: ladder parameters not set");
-        if (A0 <= 0.0 || F_P1 <= 0.0 || F_Z <= 0.0 || F_Z2 <= 0.0
-            || F_P3 <= 0.0 || F_P4 <= 0.0
+        if (A0 <= 0.0 || F_P1 <= 0.0 || F_Z <= 0.0 || F_Z2 < 0.0
+            || F_P3 <= 0.0 || F_P4 < 0.0
             || R_OUT <= 0.0 || C_OUT < 0.0 || GM1 <= 0.0 || I_TAIL <= 0.0)
             $fatal(1, "pga_model: OTA parameters not set");
         if (C_KEEP <= 0.0 || R_KEEP <= 0.0 || T_KEEP <= 0.0)
@@ -183,9 +185,14 @@ module pga_model #(
         if (!(clip > 0 && zeroed > inner) && !(clip < 0 && zeroed < inner))
             inner = inner + (zeroed - inner) * (1.0 - $exp(-2.0 * PI * F_P3 * STEP));
         last   = outer;
-        if (!(clip > 0 && inner > outer) && !(clip < 0 && inner < outer))
+        if (F_P4 == 0.0)
+            outer = inner;
+        else if (!(clip > 0 && inner > outer) && !(clip < 0 && inner < outer))
             outer = outer + (inner - outer) * (1.0 - $exp(-2.0 * PI * F_P4 * STEP));
-        i_out  = (A0 / R_OUT) * (outer + (outer - last) / (2.0 * PI * F_Z2 * STEP)) / 2.0;
+        if (F_Z2 == 0.0)
+            i_out = (A0 / R_OUT) * outer / 2.0;
+        else
+            i_out = (A0 / R_OUT) * (outer + (outer - last) / (2.0 * PI * F_Z2 * STEP)) / 2.0;
 
         // ADC capacitors follow the output while adc_samp is high and share
         // their charge with it when they come back

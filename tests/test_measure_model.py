@@ -156,6 +156,55 @@ def test_parameters_refuse_a_missing_figure():
         model.parameters(given, sides, "xota", dict(TRUE))
 
 
+def test_spare_zero_at_infinity_is_left_out():
+    # the fit's second zero may run off to infinity; it is written as 0
+    sides = pair()
+    given = dict(values(), **pair_values(sides))
+    for far in (math.inf, 2 * model.SPARE_LIMIT):
+        params = model.parameters(given, sides, "xota", dict(TRUE, F_Z2=far))
+        assert params["F_Z2"] == 0.0
+        assert params["F_P4"] == pytest.approx(TRUE["F_P4"])
+        text = model.params_text(params, 1.32, "a test")
+        assert ".F_Z2    (0.000000000e+00)" in text
+        assert "inf" not in text.lower() and "nan" not in text.lower()
+    params = model.parameters(given, sides, "xota", dict(TRUE, F_P4=math.inf))
+    assert (params["F_Z2"], params["F_P4"]) == (pytest.approx(60e6), 0.0)
+    params = model.parameters(given, sides, "xota", dict(TRUE))
+    assert (params["F_Z2"], params["F_P4"]) == (pytest.approx(60e6),
+                                                pytest.approx(200e6))
+
+
+def test_fit_without_a_second_zero_writes_finite_parameters():
+    # a loop with no second zero; whatever the fit does with its spare zero,
+    # the parameter file holds numbers only
+    truth = dict(TRUE, F_Z2=math.inf)
+    fit, rms = model.fit_loop(loads(truth))
+    assert rms < 0.01
+    assert fit["F_Z"] == pytest.approx(TRUE["F_Z"], rel=0.05)
+    sides = pair()
+    given = dict(values(), **pair_values(sides))
+    text = model.params_text(model.parameters(given, sides, "xota", fit),
+                             1.32, "a test")
+    for line in text.splitlines()[3:]:
+        assert math.isfinite(float(line.split("(")[1].split(")")[0])), line
+
+
+def test_broken_fit_fails_loudly():
+    sides = pair()
+    given = dict(values(), **pair_values(sides))
+    broken = ({"F_Z2": math.nan}, {"F_P4": math.nan}, {"F_Z": math.inf},
+              {"F_Z": math.nan}, {"F_P3": math.inf}, {"F_P1": math.nan},
+              {"T0": math.inf}, {"R_OUT": math.nan}, {"C_OUT": math.inf},
+              {"C_OUT": -1e-15}, {"F_Z2": -1e6})
+    for change in broken:
+        with pytest.raises(data.MeasureError):
+            model.parameters(given, sides, "xota", dict(TRUE, **change))
+    params = {name: 1.0 + k for k, name in enumerate(model.PARAMETERS)}
+    for bad in (math.inf, -math.inf, math.nan):
+        with pytest.raises(data.MeasureError, match="F_P3"):
+            model.params_text(dict(params, F_P3=bad), 1.2, "a test")
+
+
 def test_params_text_lists_every_parameter():
     params = {name: 1.0 + k for k, name in enumerate(model.PARAMETERS)}
     text = model.params_text(params, 1.08, "a test")
