@@ -129,6 +129,29 @@ foreach load 1 2
 end
 alter vadc dc=${vdd}
 
+* ---- OTA loop gain at 24 dB, ADC tracking ------------------------------------------
+* for the tap node's pole, which moves with the code
+alter vsel0 dc=0
+alter vsel4 dc=${vdd}
+alter vzp acmag=1
+alter vzn acmag=-1
+ac dec 20 1 200meg
+let tv = -(v(vip)-v(vin))/(v(vipx)-v(vinx))
+set pv = $$curplot
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=1
+alter izn acmag=-1
+ac dec 20 1 200meg
+let iy = (i(vzp)-i(vzn))/2
+let ti = iy/(1 - iy)
+let loop = ({$$pv}.tv*ti - 1)/({$$pv}.tv + ti + 2)
+wrdata loop_code4 loop
+alter izp acmag=0
+alter izn acmag=0
+alter vsel4 dc=0
+alter vsel0 dc=${vdd}
+
 * ---- keeper admittance -------------------------------------------------------------
 ac lin 1 10meg 10meg
 let z_keep = -1/i(vkoutp)

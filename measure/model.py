@@ -48,6 +48,10 @@ SIMPLEX_TOL = 1e-7
 # under 1 mrad in the fit's band, so it is written as 0, which the model
 # reads as a factor left out.
 SPARE_LIMIT = 1e3 * FIT_MAX_FREQ
+# tap node: its capacitance is fitted on the 24 dB sweep up to this many
+# times that sweep's crossover, within these bounds
+TAP_FIT_SPAN = 5.0
+C_IN_RANGE = (1e-16, 1e-11)
 
 # every figure that the block runs print into op.txt
 BLOCK_FIGURES = ("vout_diff", "vout_cm", "tap0", "tap1", "tap2", "tap3",
@@ -57,7 +61,7 @@ BLOCK_FIGURES = ("vout_diff", "vout_cm", "tap0", "tap1", "tap2", "tap3",
 # parameter order of pga_model
 PARAMETERS = ("TAP_0", "TAP_1", "TAP_2", "TAP_3", "TAP_4", "R_LADDER",
               "A0", "F_P1", "F_Z", "F_Z2", "F_P3", "F_P4", "R_OUT", "C_OUT",
-              "GM1", "I_TAIL",
+              "C_IN", "GM1", "I_TAIL",
               "V_OS", "V_CM_ERR", "C_KEEP", "R_KEEP", "T_KEEP",
               "R_FORCE", "R_SENSE", "R_PAD")
 
@@ -220,6 +224,80 @@ def name_zeros(fit):
     return result
 
 
+# ----------------------------------------------------------------------
+# Tap node
+# ----------------------------------------------------------------------
+# The 0 dB fit holds the pole of the tap node at code 0, R0 C_in with the
+# tap's Thevenin resistance R = tap (1 - tap) R_ladder. At another code the
+# loop is scaled by the tap ratio and that pole moves to Rk C_in, so the
+# model puts (1 + s R0 C_in) / (1 + s Rk C_in) in front of the OTA.
+
+def tap_resistance(tap, r_ladder):
+    return tap * (1 - tap) * r_ladder
+
+
+def tap_loop(freq, fit, c_load, c_in, taps, code, r_ladder):
+    """Loop gain at a code from the 0 dB fit and the tap node."""
+    s = 2j * math.pi * np.asarray(freq)
+    r_zero = tap_resistance(taps[0], r_ladder)
+    r_code = tap_resistance(taps[code], r_ladder)
+    return (loop_gain(freq, fit, c_load) * taps[code] / taps[0]
+            * (1 + s * r_zero * c_in) / (1 + s * r_code * c_in))
+
+
+def fit_tap_node(fit, sweep, taps, code, r_ladder):
+    """Input node capacitance from a loop-gain sweep at another code.
+
+    Returns C_in and the rms error of log(T) over the fitted band.
+    """
+    freq, response, c_load = sweep
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise data.MeasureError("frequencies must be positive and increasing")
+    if np.any(response == 0) or not np.all(np.isfinite(response)):
+        raise data.MeasureError("the loop gain is zero or not finite")
+    crossing = np.nonzero(np.abs(response) < 1)[0]
+    if len(crossing) == 0 or crossing[0] == 0:
+        raise data.MeasureError(f"the loop gain at code {code} does not "
+                                "cross unity in the sweep")
+    keep = freq <= TAP_FIT_SPAN * freq[crossing[0]]
+    if np.count_nonzero(keep) < 20:
+        raise data.MeasureError(f"too few points to fit the tap node at "
+                                f"code {code}")
+    freq, response = freq[keep], response[keep]
+
+    def cost(log_c):
+        with np.errstate(all="ignore"):
+            error = np.log(tap_loop(freq, fit, c_load, math.exp(log_c), taps,
+                                    code, r_ladder) / response)
+        error = error.real + 1j * np.angle(np.exp(1j * error.imag))
+        value = float(np.mean(np.abs(error) ** 2))
+        return value if math.isfinite(value) else math.inf
+
+    # coarse scan, then golden section about the best point
+    grid = np.linspace(math.log(C_IN_RANGE[0]), math.log(C_IN_RANGE[1]), 121)
+    values = [cost(point) for point in grid]
+    best = int(np.argmin(values))
+    if not math.isfinite(values[best]):
+        raise data.MeasureError(f"the tap node fit at code {code} failed")
+    low = grid[max(best - 1, 0)]
+    high = grid[min(best + 1, len(grid) - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if cost(left) < cost(right):
+            high = right
+        else:
+            low = left
+    c_in = math.exp((low + high) / 2)
+    rms = math.sqrt(cost(math.log(c_in)))
+    if rms > FIT_RMS_LIMIT:
+        raise data.MeasureError(f"tap node fit error {rms:.3g} rms in log(T) "
+                                f"at code {code}, over the limit "
+                                f"{FIT_RMS_LIMIT}")
+    return c_in, rms
+
+
 def crossover(fit, c_load, start=1e3, stop=1e9):
     """Unity-gain frequency and phase margin of the fitted loop gain."""
     freq = np.logspace(math.log10(start), math.log10(stop), 4001)
@@ -312,6 +390,7 @@ def parameters(values, sides, instance, fit):
         "F_P4": spare("F_P4"),
         "R_OUT": positive("R_OUT", fit["R_OUT"]),
         "C_OUT": fit["C_OUT"],
+        "C_IN": positive("C_IN", fit["C_IN"]),
         "GM1": positive("gm1", float(np.mean(gm))),
         "I_TAIL": positive("tail current", tail),
         "V_OS": get("vout_diff") * (1 + taps[0] * gain) / gain,
@@ -474,7 +553,7 @@ def main(argv=None):
     simulate(folder, "model_blocks",
              fill(BLOCKS, header=header, cells=includes, probes="\n".join(probes),
                   vdd=f"{args.vdd:.6g}"),
-             args.simulator, ("op.txt", "loop_1", "loop_2"))
+             args.simulator, ("op.txt", "loop_1", "loop_2", "loop_code4"))
     values = poles.read_probes(str(folder / "op.txt"))
     missing = [name for name in BLOCK_FIGURES if name not in values]
     if missing:
@@ -484,6 +563,10 @@ def main(argv=None):
     sweeps = [(*read_loop(str(folder / "loop_1")), C_ADC),
               (*read_loop(str(folder / "loop_2")), C_ADC + values["c_keep"])]
     fit, rms = fit_loop(sweeps)
+    taps = [values[f"tap{code}"] for code in range(5)]
+    fit["C_IN"], tap_rms = fit_tap_node(
+        fit, (*read_loop(str(folder / "loop_code4")), C_ADC), taps, 4,
+        values["r_ladder"])
     params = parameters(values, sides, instance, fit)
     params_file = folder / "pga_model_params.svh"
     corner = os.environ.get("SIGNOFF_CORNER", "a corner given by hand")
@@ -516,6 +599,8 @@ def main(argv=None):
                  ("fc_mhz", f_c / 1e6),
                  ("pm_deg", margin),
                  ("fit_rms", rms),
+                 ("tap_fit_rms", tap_rms),
+                 ("c_in_ff", params["C_IN"] * 1e15),
                  ("a0_db", 20 * math.log10(params["A0"])),
                  ("p1_hz", params["F_P1"]),
                  ("zero_mhz", params["F_Z"] / 1e6),

@@ -22,6 +22,7 @@ module pga_model #(
     parameter real F_P4      = 0.0,     // 0 for none
     parameter real R_OUT     = 0.0,     // output node resistance, ohm
     parameter real C_OUT     = 0.0,     // output node capacitance without load, F
+    parameter real C_IN      = 0.0,     // OTA input node capacitance, F
     parameter real GM1       = 0.0,     // input device transconductance, S
     parameter real I_TAIL    = 0.0,     // first-stage tail current, A
     parameter real V_OS      = 0.0,     // differential offset at the OTA input, V
@@ -80,7 +81,7 @@ module pga_model #(
             $fatal(1, "pga_model: ladder parameters not set");
         if (A0 <= 0.0 || F_P1 <= 0.0 || F_Z <= 0.0 || F_Z2 < 0.0
             || F_P3 <= 0.0 || F_P4 < 0.0
-            || R_OUT <= 0.0 || C_OUT < 0.0 || GM1 <= 0.0 || I_TAIL <= 0.0)
+            || R_OUT <= 0.0 || C_OUT < 0.0 || C_IN <= 0.0 || GM1 <= 0.0 || I_TAIL <= 0.0)
             $fatal(1, "pga_model: OTA parameters not set");
         if (C_KEEP <= 0.0 || R_KEEP <= 0.0 || T_KEEP <= 0.0)
             $fatal(1, "pga_model: keeper parameters not set");
@@ -93,6 +94,7 @@ module pga_model #(
     // -------------------------------------------------------------------------
     // Differential quantities are carried as half of the difference, so that
     // each capacitor and resistor is the one on a single side.
+    real at_tap;        // tap node pole at the selected code
     real first;         // dominant node, input-referred
     real inner;         // after the first higher pole, input-referred
     real outer;         // after the second
@@ -105,6 +107,7 @@ module pga_model #(
     logic adc_was;
 
     initial begin
+        at_tap    = 0.0;
         first     = 0.0;
         inner     = 0.0;
         outer     = 0.0;
@@ -140,6 +143,7 @@ module pga_model #(
     // -------------------------------------------------------------------------
     real common, side_p, side_n, ladder_p, ladder_n, drive_p, drive_n;
     real v_in, v_diff, v_first, last, zeroed, i_out;
+    real r_tap, tap_lead;
     real c_node, g_node, g_keep, g_pad, keep_share, keep_gain, swing;
     real target_p, target_n, r_pad_path, tau_pad, src_p, src_n;
     logic forced, keep_closed;
@@ -166,6 +170,17 @@ module pga_model #(
 
         // OTA input, taps on each ladder toward the opposite output
         v_diff = (1.0 - tap) * v_in - tap * 2.0 * half_out + V_OS;
+
+        // tap node
+        // The loop fit at code 0 already holds the tap node's pole there, with
+        // the Thevenin resistance tap (1 - tap) R_LADDER. At the selected tap
+        // the pole moves, so (1 + s R0 C_IN) / (1 + s R C_IN) is applied, as
+        // R0/R times the input plus (1 - R0/R) times its low-pass at R C_IN.
+        // At code 0 this is exactly the input.
+        r_tap    = tap * (1.0 - tap) * R_LADDER;
+        tap_lead = (TAP_0 * (1.0 - TAP_0) * R_LADDER) / r_tap;
+        at_tap   = at_tap + (v_diff - at_tap) * (1.0 - $exp(-STEP / (r_tap * C_IN)));
+        v_diff   = tap_lead * v_diff + (1.0 - tap_lead) * at_tap;
 
         // first stage saturates at the tail current
         v_first = (I_TAIL / GM1) * $tanh(GM1 * v_diff / I_TAIL);

@@ -18,7 +18,10 @@ C_KEEP = 2e-12
 
 # loop gain of the typical corner, in round numbers
 TRUE = {"T0": 1.8e4, "F_P1": 650.0, "F_Z": 1.7e6, "F_P3": 14e6,
-        "R_OUT": 100e3, "C_OUT": 0.25e-12, "F_Z2": 60e6, "F_P4": 200e6}
+        "R_OUT": 100e3, "C_OUT": 0.25e-12, "F_Z2": 60e6, "F_P4": 200e6,
+        "C_IN": 0.2e-12}
+TAPS = (0.5, 0.334, 0.2008, 0.1118, 0.0593)
+R_LADDER = 120e3
 
 
 def sweep(start=1.0, stop=200e6, per_decade=20):
@@ -181,6 +184,7 @@ def test_fit_without_a_second_zero_writes_finite_parameters():
     fit, rms = model.fit_loop(loads(truth))
     assert rms < 0.01
     assert fit["F_Z"] == pytest.approx(TRUE["F_Z"], rel=0.05)
+    fit["C_IN"] = TRUE["C_IN"]
     sides = pair()
     given = dict(values(), **pair_values(sides))
     text = model.params_text(model.parameters(given, sides, "xota", fit),
@@ -244,6 +248,52 @@ def test_error_in_both_orders():
         model.error_pct(500.0, 0.0)
     with pytest.raises(data.MeasureError):
         model.error_pct(-1.0, 500.0)
+
+
+def code4_sweep(c_in=TRUE["C_IN"]):
+    freq = sweep()
+    return (freq, model.tap_loop(freq, TRUE, model.C_ADC, c_in, TAPS, 4,
+                                 R_LADDER), model.C_ADC)
+
+
+def test_tap_loop_at_code_0_is_the_fitted_loop():
+    freq = sweep()
+    assert np.allclose(model.tap_loop(freq, TRUE, model.C_ADC, 1e-12, TAPS, 0,
+                                      R_LADDER),
+                       model.loop_gain(freq, TRUE, model.C_ADC))
+
+
+def test_tap_node_known_answer():
+    # R0 = 30 kohm and R4 = 6.7 kohm with 200 fF: the pole moves from
+    # 26.5 MHz to 119 MHz, which adds phase margin at 24 dB
+    assert model.tap_resistance(0.5, R_LADDER) == pytest.approx(30e3)
+    for c_in in (0.1e-12, 0.2e-12, 0.4e-12):
+        found, rms = model.fit_tap_node(TRUE, code4_sweep(c_in), TAPS, 4,
+                                        R_LADDER)
+        assert found == pytest.approx(c_in, rel=0.02)
+        assert rms < 1e-3
+    freq = sweep()
+    plain = model.loop_gain(freq, TRUE, model.C_ADC) * TAPS[4] / TAPS[0]
+    moved = code4_sweep()[1]
+    k = np.argmin(np.abs(freq - 3e6))
+    assert np.angle(moved[k]) > np.angle(plain[k])
+
+
+def test_tap_node_refuses_a_garbled_sweep():
+    freq, response, c_load = code4_sweep()
+    with pytest.raises(data.MeasureError):
+        model.fit_tap_node(TRUE, (freq[::-1], response, c_load), TAPS, 4,
+                           R_LADDER)
+    with pytest.raises(data.MeasureError):
+        model.fit_tap_node(TRUE, (freq, np.where(freq > 1e5, np.nan, response),
+                                  c_load), TAPS, 4, R_LADDER)
+    with pytest.raises(data.MeasureError, match="unity"):
+        model.fit_tap_node(TRUE, (freq, np.full(len(freq), 2 + 0j), c_load),
+                           TAPS, 4, R_LADDER)
+    # a loop that the tap node cannot explain
+    with pytest.raises(data.MeasureError, match="fit error"):
+        model.fit_tap_node(TRUE, (freq, response * np.exp(1j * freq / 2e6),
+                                  c_load), TAPS, 4, R_LADDER)
 
 
 def test_crossover_of_an_integrator():
