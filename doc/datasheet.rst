@@ -759,6 +759,8 @@ It computes, with a fixed time step of 0.1 ns by default:
   pole wo = 1/(R_out (C_out + C_load)) set by the load that is switched on the
   output (the ADC's 2 pF while adc_samp is high, the keeper's capacitor through its
   switch after its delay, and each pad's tester load in the OUT states)
+- the tap node's pole at the selected code, from the input node capacitance C_in
+  and the tap's Thevenin resistance tap (1 - tap) R_ladder, relative to code 0
 - slewing from the first-stage tail current, through tanh(gm1 v / I_tail)
 - the input offset and the output common mode
 - the pad paths with the tester's 10 pF and 10 Mohm
@@ -767,7 +769,9 @@ Its parameters are not typed in. The model bench (``python3 -m measure.model``)
 simulates the blocks at each corner for them: an operating point with the input
 pair's gm and current, two loop-gain sweeps of the OTA with the ladder as load, one
 with the ADC's 2 pF and one with the keeper's capacitor added, which separate the
-output pole from the load, and short runs of the ladder, keeper and test bus alone.
+output pole from the load, one more at 24 dB for the input node capacitance, and
+short runs of the ladder, keeper and test bus alone. A second zero or fourth pole
+that the fit places far above its band is written as 0 and left out of the model.
 It fits the loop gain, writes the parameters as an include file, runs a 1 V
 differential output step at 0 dB (the settle bench's step) and at 24 dB on the
 transistors and on the model, and prints the settling times. ``make model-params``

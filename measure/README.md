@@ -42,7 +42,7 @@ The columns and figures of each command are listed below.
 | function | code, vin, vout | | gain_err_db |
 | thd | time, v | `--freq`, `--periods`, `--harmonics` 9 | thd_db |
 | worst | named columns, one or more rows | `--figure` NAME=COLUMN[,COLUMN...], `--scale` 1 | one figure per `--figure` |
-| model | none, runs its own decks and the model | `--netlist`, `--header`, `--dir`, `--vdd`, `--cell` pga_ota, `--params`, `--simulator` ngspice, `--iverilog`, `--vvp` | settle_err_pct, fc_zero_ratio, fc_mhz, pm_deg, model_settle_ns, transistor_settle_ns, and the model's parameters |
+| model | none, runs its own decks and the model | `--netlist`, `--header`, `--dir`, `--vdd`, `--cell` pga_ota, `--params`, `--simulator` ngspice, `--iverilog`, `--vvp` | settle_err_pct, fc_zero_ratio, fc_mhz, pm_deg, model_settle_ns, transistor_settle_ns, tap_fit_rms, c_in_ff, and the model's parameters |
 | seq | none, runs the controller's benches in Icarus | | failures, unknown_after_reset, checks |
 | poles | none, runs its own deck | `--netlist`, `--header`, `--dir`, `--cell` pga_ota, `--at` 700e-9, `--node-freq` 1e6, `--fit-tol` 1e-5, `--simulator` ngspice | rc_zero_mhz and its parts, slow_pole_mhz, slow_residue_pct, fit_err_pct, input_node_ff, tap_pole_mhz (see 3.8) |
 
@@ -193,10 +193,21 @@ then the keeper's capacitor added), and short runs of the ladder, keeper and tes
 bus alone. The loop gain is fitted with T0 (1 + s/wz)(1 + s/wz2) / ((1 + s/wp1)
 (1 + s/wo)(1 + s/wp3)(1 + s/wp4)), where wo = 1/(R_out (C_out + C_load)), first
 without wz2 and wp4, from 1 Hz to 50 MHz, and the fit must hold within 0.25 rms in
-log T. The lower zero is taken as the Rc zero. The parameters go into
-`pga_model_params.svh` in the run folder, the second deck runs the settle bench's
-0 dB step on the transistors, and `model/step_tb.sv` runs the same step on the model
-in Icarus. settle_err_pct is |model - transistors| / transistors of the two 0.1%
+log T. The lower zero is taken as the Rc zero. A second zero or fourth pole above
+1000 times the fit's band is written as 0, and the model leaves that factor out.
+Any other fitted value that is not a positive finite number stops the command.
+
+A third sweep takes the loop gain at 24 dB. The 0 dB fit holds the tap node's pole
+at code 0, with the tap's Thevenin resistance R = tap (1 - tap) R_ladder. At another
+code the model scales the loop by the tap ratio and applies (1 + s R0 C_in) /
+(1 + s Rk C_in), and C_in is fitted on the 24 dB sweep up to five times its
+crossover, again within 0.25 rms in log T.
+
+The parameters go into `pga_model_params.svh` in the run folder, the second deck
+runs the settle bench's 0 dB step on the transistors, and `model/step_tb.sv` runs
+the same step on the model in Icarus. The model starts 20 us ahead of the deck's
+time 0 with the ADC tracking, because the deck starts from its operating point and
+the model from zero states. settle_err_pct is |model - transistors| / transistors of the two 0.1%
 settling times, and fc_zero_ratio the fitted loop's crossover with the ADC's load
 over its Rc zero. A failed simulation, compile or fit stops it with no figure.
 
