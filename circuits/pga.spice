@@ -41,6 +41,9 @@ cw_outp     outp      vss 26.8f
 cw_outn     outn      vss 26.8f
 * common-mode control, OTA loads to the loop, 60 um, 3 stacks
 cw_vcmfb    vcmfb     vss 6.9f
+* local common-mode ties, OTA sense ports to load gates, 50 um, 2 stacks
+cw_cm1      cm1       vss 5.6f
+cw_cm2      cm2       vss 5.6f
 * buffered control lines to the drivers, 50 um, 2 stacks
 cw_sel0     sel0      vss 5.6f
 cw_sel1     sel1      vss 5.6f
