@@ -84,8 +84,12 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: model-params
 
+# A missed row (model_settling_24db is on the pending list) makes signoff sim
+# exit non-zero, so its status is not used; a corner whose run failed leaves
+# no parameter file in the emptied folder, and the copy fails on it.
 model-params: rtl layout
-	signoff sim signoff/pga.toml model --corner $(subst $(eval) ,$(comma),$(CORNERS))
+	rm -rf build/signoff/pga.sim.model
+	-signoff sim signoff/pga.toml model --corner $(subst $(eval) ,$(comma),$(CORNERS))
 	@for corner in $(CORNERS); do \
 	    mkdir -p model/$$corner; \
 	    cp build/signoff/pga.sim.model/spec/model/$$corner/pga_model_params.svh model/$$corner/ || exit 1; \

@@ -105,11 +105,10 @@ XMza  n1a vrc za1 vss sg13_lv_nmos w=5.15u l=1u as=1.75p ad=1.75p ps=10.98u pd=1
 XMzb  n1b vrc zb1 vss sg13_lv_nmos w=5.15u l=1u as=1.75p ad=1.75p ps=10.98u pd=10.98u
 XRza  za1 za2 vss rppd w=1u l=20u b=0
 XRzb  zb1 zb2 vss rppd w=1u l=20u b=0
-* 12.1 pF a side puts the Rc zero near 1.5 MHz at tt. A lower zero buys
-* margin at ff_cold but leaves a larger slow residue at 700 ns, and so
-* does a higher one: with the leads drawn, 11.8 pF gave 0.068% and 11.2 pF
-* 0.118% at ss_hot. n2 takes the top plate, so the bottom plate's
-* capacitance to substrate is on za2
+* 12.1 pF a side sets the Rc zero near 1.3 MHz at ss_hot. With the leads
+* drawn, the slow residue at 700 ns at ss_hot was 0.041% here, against
+* 0.068% at 11.7 pF and 0.118% at 11.2 pF. n2 takes the top plate, so the
+* bottom plate's capacitance to substrate is on za2
 XCc2a n2a za2 cap_cmim w=92u l=87.5u
 XCc2b n2b zb2 cap_cmim w=92u l=87.5u
 

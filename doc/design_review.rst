@@ -11,7 +11,10 @@ added R14 to R16. R17 to R19 were found while the controller's own bench and flo
 were built, and were not part of a review. A review of the signed-off design before
 tape-out, with three short simulations of the reviewer's own, and a review of the
 plan's fourth revision raised R20 to R28; the later findings of that review belong to
-the 32 dB code, power-down and the chopped mode, which are not built yet.
+the 32 dB code, power-down and the chopped mode, which are not built yet. A review of
+the design that meets the whole range, by reading and hand arithmetic, raised R33 to
+R40, and a reading of the measurement code raised R41 to R45. R34, R35, R41 and R43
+to R45 are still open and are not listed below.
 
 1. Findings
 ===========
@@ -335,4 +338,66 @@ built is on the pending list.
      - No tracking resistor. The keeper's kick is a cost of the high codes' track
        time, held by R24's row.
      - settle bench (row slow_residue) and conversion bench (row kick_24db).
-
+   * - R33
+     - serious
+     - The stage-1 local common-mode loop (loads sensing node 1 through 4 Mohm into
+       cm1) has a gain of 100 to 150 against the node-1 and cm1 poles, so by hand it
+       rings at 0.2 to 0.4 MHz with a damping factor of 0.15 to 0.25. Neither local
+       loop had a probe.
+     - The ends of both local loops are ports of pga_ota, tied at the top level, and
+       the loop bench breaks each at its load gates. Each sense resistor is drawn in
+       two halves with a lead across the half at the sense node (0.5 pF at node 1,
+       1 pF at node 2), the sense tracks run in the middle of the quiet tracks, and
+       Cc2 is 12.1 pF (design notes 52 and 53).
+     - loop bench (rows pm_cm1, pm_cm2); conversion bench (kick_24db); startup
+       bench (startup_mismatch); model bench (model_settling_24db, still on the
+       pending list).
+   * - R36
+     - major
+     - The mismatch samples read only the chord gain of the function bench, and the
+       settling row never ran with mismatch.
+     - The step bench holds the settle bench's 0 dB full-scale step alone, with 12
+       samples at tt, ss_hot and ss_cold. Its residue row misses at ss_hot and is on
+       the pending list (design note 54).
+     - step bench (rows settling_mismatch and residue_mismatch).
+   * - R37
+     - minor
+     - The settle bench's kick was 66 to 75% of full scale, and its NMOS presets
+       could not lift a node to 0.85 V at 1.08 V.
+     - The keeper opens for 1 us before the kick while the input steps back by full
+       scale, the presets are transmission gates, and the kick step and both preset
+       levels are printed (design note 57).
+     - settle bench (rows settle_kick and settle_reconnect).
+   * - R38
+     - minor
+     - Stale comments on the pad resistor and the keeper switch, and a resistor-noise
+       bench on a 2 um rppd while the ladder unit is 1.5 um wide.
+     - The comments give the simulated 31 kohm pad resistor and the keeper switch's
+       4.2 kohm and 19 MHz at ss_cold, and the noise bench simulates the ladder's
+       1.5 um x 19.15 um unit.
+     - rnoise bench (row rppd_noise).
+   * - R39
+     - serious
+     - layout/rules.py repeated the kit's LU.b and wide-metal rules, which signoff's
+       DRC runs from the kit's main deck.
+     - The script, its tests and the rows lu_b and wide_space are gone. The planted
+       fault drops the ptap strip of pga_cmfb's pair row, and signoff's DRC of the
+       drawn core catches it (design note 58).
+     - pga_core sign-off, fault layout_tie_dropped caught by drc:pga_cmfb/LU.b.
+   * - R40
+     - minor
+     - A clean-clone CI run took 292.6 CPU-minutes against the 200 that keep a
+       2-core machine inside 120 minutes.
+     - The settle, conversion and loop benches run on KLU, every transient has a
+       step limit of its own, and the model's step and the test mode run at the
+       largest steps that keep their figures (design note 55).
+     - README section 2, CI time of the final clean-clone run.
+   * - R42
+     - major
+     - The settle measurement returned 0 ns when nothing after the event left the
+       band, and the loop-gain measurement printed 999 dB of gain margin when the
+       sweep ended before -180 degrees.
+     - An event that never leaves the band is an error, and a sweep that never
+       reaches -180 degrees gives the margin as a bound from its top, said so on
+       stderr.
+     - tests/test_measure_settle.py and tests/test_measure_loopgain.py.

@@ -31,57 +31,28 @@ corner, serves chip-level simulation. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Results
 
-This revision retunes the OTA for DC gain and margin, adds the conversion bench, the
-24 dB model comparison, the mismatch samples of the common-mode sweep, start-up and
-full-scale step, and a faster test-mode clock. The table below gives the rows it adds
-or moves, from `signoff sim signoff/pga.toml BENCH` runs on commit 943dddf or the
-commit named, with pga_ota and pga_cmfb extracted. The clean-clone run of commit
-723a436, whose OTA layout differed only in two routed tracks (design note 46), met
-every row but slow_residue (0.0605% at ss_hot, met on the final layout),
-cm_error_mismatch and kick_24db. On the final layout model_settling_24db misses as
-well.
-
-| Row | Limit | Worst over the corners | Run |
-|---|---|---|---|
-| dc_gain | 80 dB or more | 85.5 dB at ss_hot, 83.5 dB at the worst crossing | openloop, five corners and `make crossings` |
-| pm_differential | 55 deg or more | 57.4 deg at ff_cold | loop, five corners |
-| pm_noload_dm | 55 deg or more (was 45) | 56.3 deg at ff_cold | loop, five corners |
-| crossover | 3.5 to 7 MHz | 3.63 to 6.52 MHz | loop, five corners |
-| settling | 1000 ns or less | 610 ns at ss_hot | settle, five corners |
-| slow_residue | 0.05% or less | 0.043% at ss_hot | settle, five corners |
-| kick_24db | 1 mV or less | 2.68 mV at ss_hot, missed, on the pending list | conversion, five corners |
-| model_settling | 15% or less | 3.6% at ff_cold | model, five corners |
-| model_settling_24db | 15% or less | 47.7% at ss_cold, missed, on the pending list (3.7% on commit 902b057's layout) | model, five corners |
-| cm_error_mismatch | 10 mV or less at 3 sigma | 48.6 mV at ss_cold, missed, on the pending list | cmsweep, 12 samples at tt, ss_hot, ss_cold |
-| startup_mismatch | 20 us or less, every sample | 13.9 us at ss_cold | startup, 12 samples at tt, ss_hot, ss_cold |
-| function_mismatch | 0.1 dB or less, every sample | 0.027 dB at ss_cold | function, 12 samples at ss_cold, commit 943dddf's benches |
-| supply_current | 100 uA or less at tt | 90.9 uA, iref now excluded | current at tt, commit 902b057 |
-
-The full table below is from the earlier clean-clone run of commit 681ea4d, before
-this revision, and was not regenerated: the clean-clone run of the final commit had
-not finished when this revision was written.
-
-### Earlier run
-
 The table below gives the figure of every row of `signoff/pga.toml`, the
 specification's first and then the project's own, from one run of `bash .ci/run` on
-a clean clone (`signoff run signoff/pga.toml`, report `build/signoff/pga/report.json`,
-written here by `doc/tables.py`). The OTA and the common-mode loop are simulated
-from their extracted layout in every bench, and the bias, ladder, test bus, keeper
-and buffers from their schematics with the wire estimates of section 4. signoff
-words every figure of this configuration of kind models as "on the schematic",
-while the run's netlists hold the extraction of the two drawn cells. The tt column
-is the tt corner (1.2 V, 27 C), and for the test-mode rows it is the 3-sigma band
-about the mean of the fixed-seed mismatch samples at tt. The worst column is the
-figure that the run judged over the five corners. model_settling compares the
-real-number model with the transistors, and the sequencer and flow rows come from
-the controller's bench and flow, which run once. Stretch rows gate nothing. The
-run ended in SIGNOFF PASS for `signoff/pga.toml`, with all four planted faults
-caught (ladder_segment_short, rc_replica_width, layout_tie_dropped and
-ctrl_strobe_early), and in SIGNOFF PASS for `signoff/pga_core.toml`, with zero DRC
-errors and an LVS match of both drawn cells. The items of `signoff/pending` are the
-project's own, targets of the plan and rows missed at the corner crossings, none of
-which is a row of the sign-off configuration.
+a clean clone of the commit named above the table (`signoff run signoff/pga.toml`,
+report `build/signoff/pga/report.json`, written here by `doc/tables.py`). The OTA and
+the common-mode loop are simulated from their extracted layout in every bench, and
+the bias, ladder, test bus, keeper and buffers from their schematics with the wire
+estimates of section 4. signoff words every figure of this configuration of kind
+models as "on the schematic", while the run's netlists hold the extraction of the two
+drawn cells. The tt column is the tt corner (1.2 V, 27 C), and for the test-mode rows
+it is the 3-sigma band about the mean of the fixed-seed mismatch samples at tt. The
+worst column is the figure that the run judged over the corners and samples of the
+row. model_settling compares the real-number model with the transistors, and the
+sequencer and flow rows come from the controller's bench and flow, which run once.
+Stretch rows gate nothing. Rows missed and listed in `signoff/pending` read
+"missed" with their figure; the others gate the run.
+
+This revision damps the two local common-mode loops of the OTA and gives each a
+margin row (pm_cm1, pm_cm2, design notes 52 and 53), runs the 0 dB full-scale step
+with mismatch samples (step bench, design note 54), makes the settle bench's kick a
+full-scale one, moves the layout rules to signoff's DRC, and cuts the benches' run
+time (design note 55). kick_24db is now met. residue_mismatch, model_settling_24db
+and cm_error_mismatch stay on the pending list with their figures.
 
 <!-- results table start -->
 
