@@ -777,9 +777,8 @@ differential output step at 0 dB (the settle bench's step) and at 24 dB on the
 transistors and on the model, and prints the settling times. ``make model-params``
 writes each corner's file into ``model/CORNER/pga_model_params.svh``; the
 controller's bench and the records take the typical corner's. The table below gives
-the model bench's figures at the five corners (``signoff sim signoff/pga.toml model``
-on commit 943dddf, the OTA and common-mode loop simulated from their extracted
-layout). The
+the model bench's figures at the five corners (``make model-params``
+on commit 1a71576, the OTA and common-mode loop simulated from their extractedlayout). The
 crossover and margin are those of the model's fitted loop gain with the ADC
 tracking.
 
@@ -800,85 +799,83 @@ tracking.
      - Margin (deg)
      - Tail current (uA)
    * - tt
-     - 503.6
-     - 515.3
-     - 2.3
-     - 3133
-     - 1879
-     - 40.0
+     - 515.8
+     - 554.2
+     - 7.4
+     - 1579
+     - 1592
+     - 0.8
      - 92.5
-     - 605
-     - 1.84
-     - 4.69
-     - 63.7
+     - 573
+     - 1.73
+     - 4.66
+     - 64.7
      - 19.7
    * - ss_cold
-     - 529.5
-     - 537.7
-     - 1.6
-     - 3550
-     - 1855
-     - 47.7
+     - 540.9
+     - 567.4
+     - 4.9
+     - 1527
+     - 1833
+     - 20.0
      - 96.7
-     - 431
-     - 2.01
-     - 5.3
-     - 83.9
+     - 409
+     - 1.89
+     - 5.27
+     - 84.6
      - 18.5
    * - ss_hot
-     - 608.0
-     - 622.8
-     - 2.4
-     - 3684
-     - 1950
-     - 47.1
+     - 648.0
+     - 664.5
+     - 2.6
+     - 2039
+     - 2025
+     - 0.7
      - 85.5
-     - 936
-     - 1.56
-     - 3.69
-     - 70.1
+     - 886
+     - 1.46
+     - 3.67
+     - 71.1
      - 19.5
    * - ff_cold
-     - 477.5
-     - 460.2
-     - 3.6
-     - 2425
-     - 1468
-     - 39.5
+     - 478.2
+     - 487.6
+     - 2.0
+     - 1191
+     - 1485
+     - 24.7
      - 95.6
-     - 637
-     - 2.11
-     - 6.53
-     - 57.4
+     - 603
+     - 1.98
+     - 6.49
+     - 58.3
      - 19.8
    * - ff_hot
-     - 536.2
-     - 543.6
-     - 1.4
-     - 2310
-     - 1550
-     - 32.9
+     - 551.1
+     - 571.4
+     - 3.7
+     - 1630
+     - 1614
+     - 1.0
      - 87.9
-     - 905
-     - 1.72
-     - 5.02
-     - 62.7
+     - 857
+     - 1.62
+     - 4.98
+     - 63.8
      - 20.6
 
 The 0 dB figures are the locked row model_settling and the 24 dB figures the
-project's row model_settling_24db, both 15% or less. The 24 dB row is not met: the
-transistors' 24 dB step carries a slow common-mode tail from the OTA's layout (Design
-notes, section 46) and settles in 2.3 to 3.7 us. On commit 902b057's layout, whose
-sense tracks were moved, the same bench gave 1.43 to 1.93 us on the transistors and
-0.3 to 3.7% of difference. Codes 1 to 3, the keeper's kick
-and the test-mode states are modelled from the same parameters but were not compared
-with the transistors. The model carries no common-mode loop, so a tail that the
-output common mode leaves in the differential output after a large step is not in it
-(Design notes, sections 46 and 47).
+project's row model_settling_24db, both 15% or less. The 24 dB row is met at tt,
+ss_hot and ff_hot and missed at ss_cold and ff_cold. Both 24 dB steps ring near
+800 kHz, and at the cold corners the model's third lobe peaks at about 0.125% of the
+step against 0.07% for the transistors, so the model leaves the 0.1% band once more
+(Design notes, section 56). The model carries the tap node's pole of each code, but
+its high poles and second zero come from the 0 dB loop. Codes 1 to 3, the keeper's
+kick and the test-mode states are modelled from the same parameters but were not
+compared with the transistors. The model carries no common-mode loop.
 
 Three records too long for sign-off run on the model as make targets, with the
-typical corner's parameters of commit 902b057 (the layout of Design notes, section
-46), and come from the model alone. Their
+typical corner's parameters of commit bdf9949, and come from the model alone. Their
 results are below.
 
 The first record sweeps the output in 10 mV steps outward from zero to 1.3 V

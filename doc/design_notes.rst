@@ -464,102 +464,120 @@ marked.
    * - pga_ota
      - pm_differential (deg)
      - >= 55
-     - 63.54
-     - 62.4
-     - 79.53
-     - 65.94
-     - 63.66
-     - 65.47
+     - 64.25
+     - 63.71
+     - 80.37
+     - 67.26
+     - 64.45
+     - 66.45
    * - pga_ota
      - pm_common_mode (deg)
      - >= 45
-     - 85.82
-     - 92.04
-     - 98.65
-     - 94.87
-     - 85.67
-     - 93.54
+     - 87.68
+     - 92.16
+     - 98.97
+     - 94.72
+     - 87.61
+     - 94.46
    * - pga_ota
      - crossover (MHz)
      - >= 3.5 and <= 7
-     - 5.642
-     - 4.206
-     - 5.117
-     - 3.63
-     - 5.479
-     - 4.142
+     - 5.6
+     - 4.144
+     - 5.047
+     - 3.568
+     - 5.437
+     - 4.102
    * - pga_ota
      - pm_6db (deg)
      - >= 45
-     - 64.58
-     - 61.87
-     - 71.71
-     - 63.3
-     - 63.57
-     - 65.87
+     - 65.57
+     - 63.29
+     - 72.72
+     - 64.69
+     - 64.64
+     - 67.08
    * - pga_ota
      - pm_12db (deg)
      - >= 45
-     - 64.84
-     - 61.35
-     - 64.75
-     - 61.38
-     - 62.85
-     - 65.71
+     - 66.06
+     - 62.77
+     - 65.85
+     - 62.74
+     - 64.13
+     - 67.08
    * - pga_ota
      - pm_18db (deg)
      - >= 45
-     - 62.89
-     - 61.33
-     - 59.94
-     - 61.09
-     - 60.66
-     - 64.81
+     - 64.21
+     - 62.7
+     - 60.99
+     - 62.41
+     - 62
+     - 66.22
    * - pga_ota
      - pm_24db (deg)
      - >= 45
-     - 61.6
-     - 63.9
-     - 58.85
-     - 64.08
-     - 59.76
-     - 65.84
+     - 62.92
+     - 65.17
+     - 59.91
+     - 65.27
+     - 61.09
+     - 67.19
    * - pga_ota
      - pm_force_24db (deg)
      - >= 60
-     - 66.11
-     - 59.28 (missed)
-     - 64.55
-     - 58.72 (missed)
-     - 66.33
-     - 62.12
+     - 66.08
+     - 59.11 (missed)
+     - 64.44
+     - 58.57 (missed)
+     - 66.31
+     - 62.1
    * - pga_ota
      - pm_noload_dm (deg)
      - >= 55
-     - 61.72
-     - 61.51
-     - 67.83
-     - 63.29
-     - 61.26
-     - 63.73
+     - 62.55
+     - 62.82
+     - 68.92
+     - 64.67
+     - 62.18
+     - 64.81
    * - pga_ota
      - gm_outputs_open (dB)
      - >= 6
-     - 10.87
-     - 14.37
-     - 12.13
-     - 14.68
-     - 10.95
-     - 13.01
+     - 11.3
+     - 14.77
+     - 12.56
+     - 15.08
+     - 11.38
+     - 13.41
    * - pga_ota
      - pm_noload_cm (deg)
      - >= 45
-     - 85.91
-     - 91.39
+     - 87.55
+     - 91.57
+     - 94.16
+     - 93.43
+     - 87.47
      - 93.3
-     - 93.41
-     - 85.74
-     - 92.62
+   * - pga_ota
+     - pm_cm1 (deg)
+     - >= 45
+     - 48.01
+     - 60.07
+     - 51.3
+     - 61.38
+     - 46.28
+     - 57.18
+   * - pga_ota
+     - pm_cm2 (deg)
+     - >= 45
+     - 65.88
+     - 85.41
+     - 72.99
+     - 87.43
+     - 63.49
+     - 78.99
    * - pga_cmfb
      - cm_error (mV)
      - <= 10
@@ -581,21 +599,21 @@ marked.
    * - pga_cmfb
      - pm_cm_fullscale (deg)
      - >= 45
-     - 101.6
-     - 104.8
-     - 107.1
-     - 106.9
-     - 105.1
-     - 108.9
+     - 102.6
+     - 104.6
+     - 106.5
+     - 106.4
+     - 106.4
+     - 109.4
    * - pga_bias
      - startup (us)
      - <= 20
-     - 12.96
-     - 5.143
-     - 7.507
-     - 5.382
-     - 13.55
-     - 9.634
+     - 6.063
+     - 3.775
+     - 4.248
+     - 4.233
+     - 7.331
+     - 4.859
    * - pga_ladder
      - ladder_ratio (dB)
      - <= 0.005
@@ -653,80 +671,79 @@ marked.
    * - pga_keeper
      - settling (ns)
      - <= 1000
-     - 599.3
-     - 627.6
-     - 571.3
-     - 701.7
-     - 529.2
-     - 616.2
+     - 620.5
+     - 649.4
+     - 588.8
+     - 734
+     - 552
+     - 648.6
    * - pga_keeper
      - settle_slew (ns)
      - <= 250
+     - 195
      - 190.6
-     - 184.5
-     - 202.4
-     - 207.1
-     - 186.6
-     - 191.8
+     - 208.1
+     - 214
+     - 191.2
+     - 197.4
    * - pga_keeper
      - settle_linear (ns)
      - <= 550
-     - 408.6
-     - 443.1
-     - 368.9
-     - 494.6
-     - 342.6
-     - 424.3
+     - 425.5
+     - 458.8
+     - 380.7
+     - 520
+     - 360.7
+     - 451.3
    * - pga_keeper
      - slow_residue (%)
      - <= 0.05
-     - 0.02668
-     - 0.04206
-     - 0.03249
-     - 0.1038 (missed)
-     - 0.00489
-     - 0.0152
+     - 0.03664
+     - 0.05106 (missed)
+     - 0.03347
+     - 0.1759 (missed)
+     - 0.01067
+     - 0.03709
    * - pga_keeper
      - settle_kick (ns)
      - <= 1000
-     - 536.5
-     - 443.6
-     - 429.5
-     - 534
-     - 438
-     - 535.6
+     - 490.2
+     - 549.2
+     - 474.8
+     - 611.6
+     - 411.9
+     - 552.1
    * - pga_keeper
      - keeper_delay (ns)
      - >= 1
-     - 3.318
-     - 3.401
-     - 4.2
-     - 5.292
-     - 2.819
-     - 3.9
+     - 3.322
+     - 3.399
+     - 4.201
+     - 5.294
+     - 2.817
+     - 3.895
    * - pga_keeper
      - settle_reconnect (ns)
      - <= 1000
-     - 532.6
-     - 528.3
-     - 452
-     - 575.5
-     - 447.3
-     - 557.2
+     - 574.4
+     - 542.8
+     - 492.4
+     - 617.2
+     - 506.9
+     - 613.5
 
 .. crossings table end
 
-The table is that of the retuned OTA (notes 40 to 45) with the signed-off
-common-mode loop, run on the layout with the sense tracks moved to the middle with
-1.6 um more room (note 46), which was then put back to the drawn one for the slow
-residue. The crossings were not run again on the final layout. Every block works at every crossing. dc_gain (83.5 dB or more),
-crossover (3.63 MHz or more) and cm_error (9.46 mV or less), which missed at the
-first run of the crossings (76.6 dB, 3.05 MHz and 10.5 mV), are now met there. Two
-rows still miss, both at 85 C and 1.08 V: pm_force_24db (59.3 degrees at fast MOS and
-58.7 degrees at slow MOS with best-case passives, against 60) and slow_residue
-(0.104% at slow MOS with best-case passives, against 0.05%). Each stands on the
-pending list with its figure. The tap gate's 4.4 kohm at -40 C is judged against the
-2.5 kohm that only 85 C must meet, and holds its 10 kohm row.
+The table is that of the final layout, with the damped local loops of note 52 and
+Cc2 of 12.1 pF (``make crossings`` with the circuits and benches of commit bdf9949).
+Every block works at every crossing. dc_gain (83.5 dB or more), crossover (3.57 MHz or
+more), cm_error (9.46 mV or less) and the local-loop margins (pm_cm1 46.3 degrees or
+more) are met there. Two rows miss, both at 85 C and 1.08 V: pm_force_24db (59.1
+degrees at fast MOS and 58.6 degrees at slow MOS with best-case passives, against 60)
+and slow_residue (0.176% at slow MOS with best-case passives and 0.051% at fast MOS,
+against 0.05%). Each stands on the pending list with its figure. The tap gate's
+4.4 kohm at -40 C is judged against the 2.5 kohm that only 85 C must meet, and holds
+its 10 kohm row.
 
 31. Transient fallback in the common-mode sweep
 ===============================================
@@ -1059,3 +1076,247 @@ startup bench already did. The twelve ss_cold samples and the nominal run then t
 436 CPU-seconds for the function bench (all met, 0.027 dB worst) and 709 for the
 testmode bench (gain rows 0.055 dB and offset 4.54 mV at 3 sigma, all met).
 
+
+52. Local common-mode loops
+===========================
+
+The stage-1 loads sense node 1 through two 4 Mohm rhigh into cm1, and the stage-2 loads
+sense node 2 through two 2 Mohm into cm2. The sense ends (cm1s, cm2s) and the load gates
+(cm1, cm2) are now separate ports of pga_ota, tied in circuits/pga.spice, so that the
+loop bench breaks each loop at its load gates with a series source and a shunt current,
+as at vcmfb. With the OTA of the previous revision the stage-1 loop had 35.0 degrees at
+ss_cold, 38.1 at ff_cold and 41.1 at tt, and the stage-2 loop 52.4 degrees at ss_cold
+(loop bench probes, schematic). The two loops cross over together near 0.2 MHz, so each
+margin is read with the other loop closed.
+
+A lead across the whole sense resistor loads node 1 for the differential signal. Each
+sense resistor is therefore drawn in two halves, and the lead sits across the half at
+the sense node only. The half at node 1 keeps the lead 2 Mohm away from node 1, where
+0.1 pF is 0.3 Mohm at the differential crossover, and the differential margins did not
+move by 0.1 degree for any lead tried. The stage-1 margin at ss_cold, its worst corner,
+against the lead (schematic, all five corners run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lead across the cm1s half
+     - pm_cm1 at ss_cold (deg)
+   * - none
+     - 35.0
+   * - 0.1 pF
+     - 43.3
+   * - 0.25 pF
+     - 52.0
+   * - 0.5 pF
+     - 56.2
+   * - 1 pF
+     - 54.8
+   * - 4 pF
+     - 50.4
+   * - 10 pF
+     - 49.3
+
+The 24 dB kick of design note 46 fell with the lead. At ss_hot, with 8.5 fF from cm1 to
+outn and 5 fF from cm2 to outp added to the schematic as in that note, kick_24db read
+2.35 mV without a lead, 1.59 mV with 0.25 pF, 1.15 mV with 0.5 pF and 0.75 mV with 1 pF.
+Without the added coupling it read 0.30 mV, and 0.20 mV with 0.5 pF (conversion bench,
+schematic). The layout script now runs the sense and gate nets in the middle of the quiet
+tracks of each channel. The extraction then holds 0.90 fF from cm1 to outn against
+0.16 fF to outp, and 0.79 against 0.41 fF for cm2, where the previous layout held 11.3
+against 2.8 fF for cm1. The leads are drawn in the rhigh row, so the sense and mid nets
+need no spine.
+
+A lead on the stage-1 loop alone costs slow residue (design note 53), so the stage-1
+lead was held at 0.5 pF, and a 1 pF lead across the cm2s half of the stage-2 sense
+resistors lifts both margins by 10 to 15 degrees. On the final layout the figures are
+(commit 49501b8 and later, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst over the five corners
+     - Before
+   * - pm_cm1
+     - 47.9 deg at ss_cold
+     - 35.0 deg (schematic)
+   * - pm_cm2
+     - 66.0 deg at ss_cold
+     - 52.4 deg (schematic)
+   * - pm_differential
+     - 58.4 deg at ff_cold
+     - 57.4 deg
+   * - pm_noload_dm
+     - 57.2 deg at ff_cold
+     - 56.3 deg
+   * - kick_24db
+     - 0.74 mV at tt
+     - 2.68 mV at ss_hot
+   * - startup_mismatch
+     - 8.0 us at ss_cold
+     - 13.9 us
+   * - slow_residue
+     - 0.042% at ss_hot
+     - 0.043%
+
+The margins come from the loop bench, kick_24db from the conversion bench, and the
+residue from the settle bench, each at all five corners, and start-up from the startup
+bench with 12 samples at tt, ss_hot and ss_cold (8.0 us; 7.9 us nominal at ss_cold). The
+plan's 57-degree target is now met in both ADC states.
+
+53. Lead speed against the full-scale residue
+=============================================
+
+Every stage-1 lead raised the slow residue of the 0 dB full-scale step at ss_hot
+(settle bench, schematic): 0.058% without a lead, 0.081% with 0.25 pF, 0.092% with
+1 pF and 0.097% with 4 and 10 pF. A capacitor of 0.5 pF between the two mid nodes,
+which loads node 1 as a 1 pF lead does for the differential signal but leaves the
+common mode alone, gave 0.055%, and an ideal common-mode lead (a controlled source at
+the mean of the mid nets, 2 pF into cm1s) gave 0.157%. The residue thus grows with the
+speed of the stage-1 common-mode loop, not with the load on node 1.
+
+The full-scale step pulls the output common mode down by about 30 mV, and it recovers
+over about 3 us together with the node-2 common mode (+20 mV). The differential error
+after 700 ns follows the slope of that recovery: a faster stage-1 loop moves the common
+mode sooner, inside the residue window. A 1 pF lead on the stage-2 sense alone gave
+0.054%, and with 0.15, 0.3 and 1 pF on the stage-1 sense 0.071, 0.077 and 0.087%
+(schematic).
+
+The layout of the leads moved the residue as well. With no lead at all, the new
+layout gave 0.061 to 0.064% at ss_hot against 0.0435% for the previous layout on the
+same bench (settle bench, extracted). With the chosen leads the residue at ss_hot
+depends on Cc2 as follows (settle and loop benches at all five corners, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cc2 a side
+     - slow_residue at ss_hot (%)
+     - settling at ss_hot (ns)
+     - pm_noload_dm at ff_cold (deg)
+   * - 11.2 pF
+     - 0.118
+     - 735
+     - 55.95
+   * - 11.3 pF
+     - 0.105
+     - 720
+     - 56.15
+   * - 11.5 pF
+     - 0.085
+     - 610
+     - 56.43
+   * - 11.7 pF
+     - 0.068
+     - 621
+     - 56.71
+   * - 12.1 pF
+     - 0.041
+     - 644
+     - 57.24
+
+Cc2 is 12.1 pF (92 um x 87.5 um a side). The 11.9 pF layout was not measured, because
+the settle bench lost its operating point at ss_cold on KLU (design note 55).
+
+54. Full-scale step under mismatch
+==================================
+
+The step bench runs the settle bench's 0 dB full-scale step alone, with 12 samples at
+tt, ss_hot and ss_cold. Every sample settles within 816 ns (row settling_mismatch), but
+9 of the 12 ss_hot samples leave more than 0.05% of the step after 700 ns, the worst
+0.205% (row residue_mismatch). At tt the worst is 0.023% and at ss_cold 0.046%. The
+previous OTA gave 0.225% at ss_hot on the same seeds. The misses are an undershoot of
+0.1 to 0.2% near 650 to 700 ns after the step. They do not follow the sample's output
+common-mode error (cmsweep bench, same seeds, ss_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - residue (%)
+     - worst common-mode error (mV)
+   * - 2
+     - 0.185
+     - 2.7
+   * - 8
+     - 0.205
+     - 4.5
+   * - 10
+     - 0.148
+     - 5.4
+   * - 12
+     - 0.029
+     - 26.4
+
+The likely path is the common-mode recovery of design note 53, which mismatch between
+the halves turns into a differential error far larger than the nominal circuit's. A
+stronger and faster output common-mode loop is the repair, and the row stays on the
+pending list until that loop is redesigned.
+
+55. Bench time and KLU
+======================
+
+A clean-clone CI run took 292.6 CPU-minutes. One run of each bench at tt, counted by
+the runs that a whole sign-off makes, gave about 294 CPU-minutes: the model bench 94
+(its planted fault reruns it at every corner), the test mode 89, the function bench 26,
+settle 22, cmsweep 19, conversion 18 and start-up 15. The settle, conversion and loop
+benches now run on KLU, which left every figure within 0.001%, and each transient has
+a step limit that keeps its figures: 2 ns for the settle bench and the model's
+transistor steps, 5 ns for the conversion bench, 20 ns for the function and startup
+benches, and 40 ns for the test mode, whose controller output delay became a parameter
+(45 ns there, 25 ns in the function bench) so that it stays above the step limit.
+Gains moved by 0.0003 dB or less, times by 0.07% and the residue by 0.15%.
+
+KLU lost the operating point three times: the cmsweep bench at ss_hot with the final
+OTA, one ss_cold mismatch sample of the step bench, and the settle bench at ss_cold with
+an 11.9 pF Cc2. Each failed gmin and source stepping and then the transient operating
+point ("timestep too small"), where the default solver converges. The cmsweep and step
+benches therefore stay on the default solver. The settle, conversion and loop benches
+run nominal only, and their KLU runs were checked at all five corners on the final
+layout.
+
+56. Model at 24 dB
+==================
+
+With the leads drawn, the model bench failed at ff_cold, because the fit returned an
+infinite second zero and Icarus cannot bind an infinite parameter. A spare zero or
+pole above 1000 times the fitted band is now written as 0, which leaves its factor
+out of the model, and any other non-finite value stops the bench.
+
+The 24 dB step of the model settled 20 to 25% later than the transistors' at ss_cold
+and ff_cold. Both records ring at about 800 kHz, and the model's third lobe peaks near
+0.125% of the step against 0.07% for the transistors, so it leaves the 0.1% band once
+more and adds half a ring period. The 0 dB fit holds the tap node's pole of code 0, and
+at code 4 the tap's resistance is about 4.5 times lower. The model now carries the tap
+node's capacitance (C_IN, 160 to 200 fF) fitted on a 24 dB loop-gain sweep, which is
+exact at code 0, and its step starts from a settled state. model_settling_24db then
+reads 0.8% at tt, 0.7% at ss_hot and 1.0% at ff_hot, but 20.0% at ss_cold and 24.7% at
+ff_cold (model bench, commit 0d5df9f, extracted core). A refit of the high poles and the
+second zero on the 24 dB sweep gave 1.6% at ss_cold, so the rest of the error lies in
+taking those terms from the 0 dB loop. The row stays on the pending list.
+
+57. Full-scale kick in the settle bench
+=======================================
+
+The settle bench opened the keeper from 1 to 5 us while its 6 Mohm rhigh pulled the
+held node toward the output, so the kick was 66 to 75% of full scale, and its NMOS
+presets reached only 0.74 V at ss_hot. The bench now takes the 0 dB step at 1.5 us as
+before, converts from 5 to 5.5 us, steps the input back by full scale at 5.5 us, and
+closes the keeper at 6.5 us, so that it holds the opposite full-scale output after
+1 us of track. The ADC capacitors are preset through transmission gates and
+reconnected at 8.5 us. The kick step is -937 mV at tt and -949 mV at ss_hot, and the
+presets reach 0.851 and 0.351 V (settle bench, previous OTA). settle_kick reads 747 ns
+and settle_reconnect 560 ns at ss_hot, the worst corner (settle bench, final layout).
+A recovery that never leaves its band is now an error.
+
+58. Layout rules from the kit's deck
+====================================
+
+signoff's DRC runs the kit's main KLayout deck, whose LU.b rule flags the dropped ptap
+strip of pga_cmfb's pair row 12 times, and LVS finds the untied substrate as an extra
+net. The project's own rule script is removed, and the planted layout fault is caught
+by drc:pga_cmfb/LU.b in the drawn core's configuration. The kit's LU.b passes an N+
+area once any part of it lies within 20 um of a tie, and counts ptaps without a contact,
+where the removed script checked every point. Design note 28 records an N+ area at
+21.25 um from its tie that only the script caught. The device rows of the drawn core
+are those that met the script's check.
