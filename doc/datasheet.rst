@@ -39,10 +39,8 @@ real-number model of the whole PGA is delivered for chip-level simulation.
 The figures in this datasheet come from the runs named beside them. Each says
 whether it comes from the extracted layout (pga_ota and pga_cmfb simulated from
 their extraction, the other blocks as schematics with wire estimates), from the
-schematic, or from the model. The datasheet runs and the plots were made on commit
-902b057, whose OTA layout had its common-mode sense tracks
-moved (Design notes, section 46); the final layout puts them back, and those runs
-were not repeated on it.
+schematic, or from the model. The datasheet runs, the plots and the crossings were
+made with the circuits and benches of commit bdf9949, the final layout.
 
 2. Pins
 =======
@@ -137,31 +135,31 @@ output from -0.5 to +0.5 V differential with the ADC tracking.
      - 0.49998
      - 60.1
      - 69
-     - 516
+     - 554
    * - 1
      - 6
      - 0.33386
      - 40.1
      - 46
-     - 660
+     - 662
    * - 2
      - 12
      - 0.20077
      - 24.1
      - 28
-     - 837
+     - 878
    * - 3
      - 18
      - 0.11182
      - 13.4
      - 15
-     - 1350
+     - 1151
    * - 4
      - 24
      - 0.05935
      - 7.1
      - 8.2
-     - 1873
+     - 1592
 
 Only the 0 dB step is specified. The model is held against the transistors at 0 and
 24 dB (section 7), and the settling of codes 1 to 3 comes from the model alone. The
@@ -186,15 +184,15 @@ datasheet-runs``, extracted layout). An unused PGA must have its inputs driven.
    * - Code
      - Margin, inputs open (deg)
    * - 0
-     - 52.2 (ff_cold) to 78.1 (ss_cold)
+     - 53.1 (ff_cold) to 78.6 (ss_cold)
    * - 1
-     - 44.0 to 60.9
+     - 45.0 to 61.6
    * - 2
-     - 26.6 to 38.9
+     - 27.7 to 39.7
    * - 3
-     - 10.4 to 20.3
+     - 11.6 to 21.3
    * - 4
-     - -1.0 to 8.8
+     - 0.3 to 10.0
 
 The table below gives a change of code with 25 mV held at the input, and the recovery
 from an input at twice full scale at 24 dB (126 mV differential for 1 us, which drives
@@ -211,17 +209,17 @@ settle to 0.1% of the output change and the recovery to within 1 mV.
      - Transistors, ss_hot (ns)
      - Model alone, tt (ns)
    * - Code 0 to 4
-     - 1809
-     - 1923
-     - 1862
+     - 1553
+     - 1990
+     - 1569
    * - Code 4 to 0
-     - 400
-     - 495
-     - 413
+     - 438
+     - 537
+     - 450
    * - Recovery from twice full scale at 24 dB
-     - 2568
-     - 3070
-     - 2005
+     - 2526
+     - 3096
+     - 1719
 
 The model holds its internal states while the output is at its limit, and so
 recovers sooner than the transistors.
@@ -703,8 +701,8 @@ The further characteristics below are not rows of the specification.
    * - Differential output swing at 0 dB, to where the incremental gain has
        fallen 1% below its value near zero, positive output (the circuit is
        symmetric)
-     - 0.68 V at tt, 0.65 V at ss_cold, 0.54 V at ss_hot (least), 0.78 V at
-       ff_cold, 0.64 V at ff_hot; each output then spans 0.33 to 0.86 V at ss_hot
+     - 0.67 V at tt, 0.64 V at ss_cold, 0.54 V at ss_hot (least), 0.77 V at
+       ff_cold, 0.63 V at ff_hot; each output then spans 0.33 to 0.86 V at ss_hot
        and 0.27 to 0.94 V at tt
      - ``make datasheet-runs`` (``signoff sim doc/datasheet.toml swing current``
        at the five corners, extracted layout), a 16 us ramp from zero to 1.6 V
@@ -715,13 +713,13 @@ The further characteristics below are not rows of the specification.
      - same run, with the ADC tracking and converting (the two differ by under
        0.01 uA)
    * - 0 dB crossover, phase and gain margin at tt, ADC tracking
-     - 4.67 MHz, 63.7 degrees, 36.7 dB
+     - 4.62 MHz, 64.8 degrees, 36.6 dB
      - ``signoff sim signoff/pga.toml loop --corner tt`` (extracted layout)
    * - The same, ADC converting with the keeper closed
-     - 4.50 MHz, 61.9 degrees, 34.1 dB
+     - 4.45 MHz, 63.0 degrees, 34.1 dB
      - same run
    * - Input-referred noise at 24 dB at tt, 1 kHz to 1 MHz
-     - 28.2 uVrms, 25 nV/rtHz at its lowest near 300 kHz
+     - 28.4 uVrms, 25 nV/rtHz at its lowest near 300 kHz
      - ``signoff sim signoff/pga.toml noise --corner tt`` (extracted layout)
 
 The specification sets the supply current at typical, 1.2 V and 27 C. The bench
@@ -732,7 +730,7 @@ The main curves are shown below. ``make plot-runs`` makes the runs, all at tt an
 with the extracted layout: ``signoff sim signoff/pga.toml`` with the benches model
 (the step, transistors and model), loop, noise, and testmode with 12 mismatch
 samples. ``make plots`` then draws the pictures (``doc/plots.py``). The pictures
-in this revision come from those runs on 2026-12-25, between 21:40 and 21:52 UTC.
+in this revision come from those runs on 2026-12-26, between 03:56 and 04:01 UTC.
 The mismatch picture holds 12 samples, fewer than the 30 that the offset row takes
 at tt.
 
@@ -882,11 +880,11 @@ The first record sweeps the output in 10 mV steps outward from zero to 1.3 V
 differential at each code (``make model-linearity``). The gain error at small
 signal is 0.0000, -0.0006, -0.0016, -0.0022 and -0.0038 dB at codes 0 to 4, the
 finite loop gain's share, and the integral nonlinearity over the 1 V full scale is
-below 2e-7 LSB. The model is linear up to its limit at the supply, so this record
+below 4e-6 LSB. The model is linear up to its limit at the supply, so this record
 shows only the gain error; the transistors' swing is in section 6.
 
 The second record is a 10 kHz sine of 1 V peak to peak at the output at 0 dB, 32
-periods (``make model-spectrum``). Its THD is -173 dB, set by the first stage's tanh
+periods (``make model-spectrum``). Its THD is -172 dB, set by the first stage's tanh
 characteristic alone, because the model carries no other nonlinearity. The
 transistors' THD at the same level is the stretch row thd (section 6).
 
@@ -903,29 +901,29 @@ instant against the nominal gain, in LSB of 1 V/1024.
      - Steps (LSB)
      - Kick left at the end of convert (LSB)
    * - 0
-     - 0.07
+     - 0.08
      - 0.002
-     - 0.002
+     - 0.003
    * - 1
-     - 0.09
-     - 0.04
-     - 0.20
-   * - 2
-     - 0.15
      - 0.10
-     - 1.6
+     - 0.04
+     - 0.06
+   * - 2
+     - 0.16
+     - 0.06
+     - 3.3
    * - 3
-     - 0.23
-     - 1.0
-     - 25
+     - 0.24
+     - 0.16
+     - 20
    * - 4
-     - 0.44
-     - 12.1
-     - 24
+     - 0.46
+     - 10.1
+     - 36
 
-At 24 dB a full-scale step needs about 1.9 us (section 3), so a 1.2 us track phase
-after a full-scale change leaves 12 LSB. The keeper's kick at the start of convert is
-about 830 LSB, the share of the held charge, and has decayed below 0.2 LSB by the end
+At 24 dB a full-scale step needs about 1.6 us (section 3), so a 1.2 us track phase
+after a full-scale change leaves 10 LSB. The keeper's kick at the start of convert is
+about 830 LSB, the share of the held charge, and has decayed below 0.1 LSB by the end
 of convert at codes 0 and 1, but not at codes 2 to 4. It is removed in the next track
 phase with the step's own settling; at 24 dB the conversion bench holds it to 1 LSB
 at the next sampling instant on the transistors with 1 us of convert and 1 us of
@@ -976,7 +974,8 @@ pga_ota and pga_cmfb are drawn by ``layout/pga_core.py`` from the kit's PCells a
 signed off with zero DRC errors and an LVS match (``signoff/pga_core.toml``). The
 DRC is the kit's KLayout deck, with its latch-up (LU.b) and wide-metal spacing
 rules. The input pair is common-centroid with dummies, Cc1 and Cc2 are cap_cmim
-arrays, and substrate ties lie within 20 um of every N+ area. The table below gives
+arrays, the local common-mode leads are cap_cmim units beside their sense
+resistors, and substrate ties lie within 20 um of every N+ area. The table below gives
 the drawn cells' sizes (``make layout``) and areas (``signoff run
 signoff/pga_core.toml``, bounding box). The ladder, test bus, keeper and bias are not drawn yet
 and are simulated with wire estimates, so the area of the whole PGA is not known.
@@ -988,8 +987,8 @@ and are simulated with wire estimates, so the area of the whole PGA is not known
      - Width x height (um)
      - Area (um2)
    * - pga_ota
-     - 296.9 x 324.6
-     - 96370
+     - 304.3 x 331.0
+     - 100723
    * - pga_cmfb
      - 67.2 x 106.4
      - 7148
@@ -1010,44 +1009,43 @@ The items below stand on the pending list (``signoff/pending``) with their figur
    * - Item
      - Figure and reason
    * - cm_error_mismatch
-     - The output common-mode error reaches 48.6 mV at 3 sigma of 12 mismatch
-       samples at ss_cold against the row's 10 mV (cmsweep bench, extracted
-       layout). The nominal cm_error row is met at every corner (6.5 mV worst).
-       Three common-mode loops were tried without success (Design notes,
+     - The output common-mode error exceeds the row's 10 mV at 3 sigma of 12
+       mismatch samples (cmsweep bench, extracted layout; the figure of the
+       sign-off run is in section 6). The nominal cm_error row is met at every
+       corner. Three common-mode loops were tried without success (Design notes,
        section 50).
+   * - residue_mismatch
+     - 0.205% at ss_hot against 0.05% for the 0 dB full-scale step after 700 ns,
+       9 of 12 samples over (step bench, extracted layout). tt and ss_cold are met
+       and every sample settles within 1000 ns (Design notes, section 54).
    * - model_settling_24db
-     - 47.7% at ss_cold against 15% (model bench, extracted layout); the
-       transistors' 24 dB step carries the common-mode tail of kick_24db.
-   * - kick_24db
-     - 2.68 mV at ss_hot against 1 mV for the sample after a full-scale change at
-       24 dB (conversion bench, extracted layout), from the unequal coupling of the
-       OTA's common-mode sense tracks to the outputs (Design notes, section 46).
+     - 24.7% at ff_cold and 20.0% at ss_cold against 15% (model bench, extracted
+       layout); 0.7 to 1.0% at the other corners (Design notes, section 56).
    * - crossover_spread
-     - Crossover spans 3.64 to 6.54 MHz over the corners, 1.8:1 against the
+     - Crossover spans 3.61 to 6.48 MHz over the corners, 1.8:1 against the
        plan's 1.5:1 (loop bench, extracted layout). The crossover row itself is
        met.
    * - input_node_budget
-     - The OTA input node holds about 300 fF against the plan's 250 fF (poles
+     - The OTA input node holds 296 fF at ff_cold against the plan's 250 fF (poles
        bench, stretch row input_node_plan). The margin rows are met with it.
-   * - pm_target
-     - The plan's 57 degrees in both ADC states: 56.3 degrees while the ADC
-       converts at ff_cold (stretch row pm_target_converting). The binding 55
-       degrees is met.
    * - rc_zero_target
-     - The Rc zero from the operating point falls to about 1.35 MHz at ss_hot
-       against the plan's 1.5 to 2.5 MHz (poles bench, stretch row rc_zero_plan).
+     - The Rc zero from the operating point falls to 1.28 MHz at ss_hot against
+       the plan's 1.5 to 2.5 MHz (poles bench, stretch row rc_zero_plan).
        slow_residue and pole_residue are met.
    * - crossing_pm_force_24db
-     - 59.3 and 58.7 degrees at the two 85 C, 1.08 V crossings against 60
+     - 59.1 and 58.6 degrees at the two 85 C, 1.08 V crossings against 60
        (``make crossings``, extracted layout).
    * - crossing_slow_residue
-     - 0.104% at slow MOS with best-case passives, 85 C and 1.08 V, against 0.05%.
+     - 0.176% at slow MOS with best-case passives and 0.051% at fast MOS, both at
+       85 C and 1.08 V, against 0.05%.
    * - cmsweep_operating_point
      - At tt the common-mode sweep's first point reached its operating point only
        through ngspice's transient fallback (Design notes, section 31).
+   * - ci_cpu_time
+     - CPU time of a clean-clone CI run against 200 CPU-minutes (README, section 2).
    * - code_32db, power_down, chopped_mode, drawn_blocks
      - The 32 dB code, power-down, the chopped low-frequency mode and the layouts
        of the ladder, test bus, keeper and bias are not built yet.
 
 The crossings lie outside the five sign-off corners, where every row but
-cm_error_mismatch, kick_24db and model_settling_24db is met.
+cm_error_mismatch, residue_mismatch and model_settling_24db is met.

@@ -146,17 +146,14 @@ Each command does all of its set-up on a fresh machine of this kind.
 `.ci/run` installs the Python packages it uses (pytest, numpy, matplotlib) and then runs
 `make check`, which builds the controller for ngspice and the drawn core, runs
 `python3 -m pytest -q tests` and `signoff run` on every configuration in `signoff/`,
-and prints `signoff/pending`. The last clean-clone run (commit 723a436, 8 cores, empty
-HOME) took 40 minutes 50 seconds of wall time and 223 CPU-minutes of user time, over
-the 30-minute aim and over the 200 CPU-minutes that keep a 2-core machine inside CI's
-120 minutes. That run ended in SIGNOFF FAIL for `signoff/pga.toml` on slow_residue,
-which the layout of that commit had moved (design note 46), and the layout was put
-back afterwards. The 83 testmode runs take about 75 CPU-minutes now that the tester's
-clock sets no breakpoints (design note 39, against about 280 before). The mismatch
-samples of the common-mode sweep, start-up and function benches take about
-40 CPU-minutes, the model bench and the fault that reruns it at every corner about
-25, and the fault runs in all 13 minutes of wall time. The CPU time is on the pending
-list as ci_cpu_time.
+and prints `signoff/pending`. The last clean-clone run (commit @CICOMMIT@, 8 cores,
+empty HOME) took @CIWALL@ of wall time and @CICPU@ CPU-minutes of user time, against
+the 30-minute aim and the 200 CPU-minutes that keep a 2-core machine inside CI's
+120 minutes. The settle, conversion and loop benches run on KLU, and each transient
+bench has a step limit that keeps its figures (design note 55). The test mode's 83
+runs take about 67 CPU-minutes, the model bench about 18 and the mismatch samples of
+the step, function, start-up and common-mode sweep benches about 90. `make main` took
+@MAINWALL@ of wall time and @MAINCPU@ CPU-minutes on the same machine.
 
 ## 3. Sign-off
 
@@ -168,18 +165,17 @@ is the kit's KLayout deck, latch-up (LU.b) and wide-metal spacing rules included
 The planted fault of `signoff/pga_core.toml`, layout_tie_dropped, draws pga_cmfb
 without the ptap strip of its DDA pair row, which LU.b catches. The last line of a
 run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list, and is not a sign-off. This revision ends
-in SIGNOFF OPEN for `signoff/pga.toml`, whose three failing rows stand on the pending
-list with their figures and the designs tried: cm_error_mismatch, the output
-common-mode error at 3 sigma of the mismatch samples (design note 50), kick_24db, the
-error of the next sample after a full-scale change at 24 dB (design note 46), and
-model_settling_24db, which the same slow common-mode tail puts out of the model's
-reach. It ends in SIGNOFF
-PASS for `signoff/pga_core.toml`. The pending list also holds the project's own open
-items: the CI time, two rows missed at the corner crossings outside the sign-off corners, four
-targets of the plan, one operating point reached through ngspice's fallback, and the
-parts of the plan not built yet (the 32 dB code, power-down, the chopped mode and
-the layouts of the other blocks).
+failing item is on the pending list, and is not a sign-off. This revision ends in
+@VERDICT@ for `signoff/pga.toml`, whose failing rows stand on the pending list with
+their figures and the designs tried: cm_error_mismatch, the output common-mode error
+at 3 sigma of the mismatch samples (design note 50), residue_mismatch, the slow residue
+of the 0 dB full-scale step under mismatch at ss_hot (design note 54), and
+model_settling_24db, the model's 24 dB step at the two cold corners (design note 56).
+It ends in SIGNOFF PASS for `signoff/pga_core.toml`. The pending list also holds the
+project's own open items: two rows missed at the corner crossings outside the sign-off
+corners, three targets of the plan, one operating point reached through ngspice's
+fallback, and the parts of the plan not built yet (the 32 dB code, power-down, the
+chopped mode and the layouts of the other blocks).
 
 The project also needs ngspice 45 with its Icarus bridge (`ivlng`), Icarus
 Verilog 13, Python 3, KLayout's Python module (in `$PYTHON_EXE`), Magic and netgen
