@@ -13,7 +13,9 @@ ladder from its signal input to the opposite output, and one tap of each ladder 
 switched to an OTA input. The tap switches carry no signal current, so the gain is
 a resistor ratio. The OTA has three stages with embedded compensation: Cc2 and Rc
 across the second stage, and Cc1 from the first stage into the third stage's cascode
-source, so no capacitor loads the outputs. A continuous-time common-mode loop of
+source, so no capacitor loads the outputs. The loads of the first two stages sense
+their own stage's common mode through rhigh resistors, each with a lead capacitor
+across its half at the sense node, and a continuous-time common-mode loop of
 differential-difference pairs holds the outputs at vcm. While the ADC converts and
 its sampling switch is open, a keeper closes 2 pF onto each output, so the loop
 always sees the load that it is compensated for. A transmission-gate test bus lets
@@ -247,25 +249,29 @@ track phase. The table below gives the keeper's timing.
    * - Keeper switch resistance at 0.6 V
      - 0.18 kohm at ff_hot to 4.1 kohm at ss_cold
      - model bench, every corner (schematic)
-   * - Kick from the opposite full-scale output, back within 1 mV
-     - 573 ns worst, at ff_hot
+   * - Kick from the opposite full-scale output after 1 us of track, back
+       within 1 mV
+     - 747 ns worst, at ss_hot, for a kick of 0.90 to 0.96 V differential
      - settle bench, row settle_kick (extracted layout)
    * - Error of the next sample after a full-scale change at 24 dB, 1 us of
        conversion and 1 us of track, keeper holding the old sample
-     - 2.68 mV worst, at ss_hot, 0.14 to 1.20 mV at the other corners (limit
-       1 mV, 1 LSB; not met, section 10)
+     - 0.73 mV worst, at tt, 0.08 to 0.68 mV at the other corners (limit 1 mV,
+       1 LSB)
      - conversion bench, row kick_24db (extracted layout)
-   * - ADC capacitors reconnected holding the opposite full scale, back within
-       1 mV
-     - 581 ns worst, at ss_hot
+   * - The same 24 dB change with the ADC tracking throughout, no kick
+     - 0.12 mV worst, at ff_hot
+     - conversion bench, figure step_24db_mv (extracted layout)
+   * - ADC capacitors preset to the opposite full scale (0.35 and 0.85 V through
+       transmission gates) and reconnected, back within 1 mV
+     - 560 ns worst, at ss_hot
      - settle bench, row settle_reconnect (extracted layout)
 
 At 0 dB a conversion of 1 us or more leaves the kick settled before the next track
 phase. At the higher codes the loop is slower and the rest of the kick is removed
 in the next track phase. At 24 dB the kick is 0.90 to 0.98 V differential after a
-full-scale change, and 1 us of conversion with 1 us of track leave 0.14 to 2.68 mV of
-it at the next sampling instant over the five corners (conversion bench, extracted
-layout), above 1 LSB at tt, ss_cold and ss_hot. A longer track phase at 24 dB leaves
+full-scale change, and 1 us of conversion with 1 us of track leave 0.08 to 0.73 mV of
+it at the next sampling instant over the five corners, against 0.02 to 0.12 mV for the
+step alone (conversion bench, extracted layout). A longer track phase at 24 dB leaves
 less.
 The keeper draws leakage only.
 
@@ -393,16 +399,13 @@ listed below.
 
 The table below gives every row of the sign-off configuration with its limit, its
 figure at tt and the worst figure over the corners. It is written by
-``doc/tables.py`` from the sign-off run named in its first line. That run is of
-commit 681ea4d, before the OTA retune of this revision, and was not regenerated; the
-README's first section gives the rows that this revision adds or moves, with their
-runs. The gain and
+``doc/tables.py`` from the sign-off run named in its first line. The gain and
 offset rows are the 3-sigma band of the fixed-seed mismatch samples about their
 mean, 12 samples at each corner for the gains and 30 at tt for the offset.
 
 .. electrical table start
 
-Run: bash .ci/run on a clean clone of commit 681ea4d with an empty HOME, 2026-12-25, signoff run signoff/pga.toml, SIGNOFF PASS.
+Run: bash .ci/run on a clean clone of commit cc97627 with an empty HOME, 2026-12-26, signoff run signoff/pga.toml, SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -414,88 +417,88 @@ Run: bash .ci/run on a clean clone of commit 681ea4d with an empty HOME, 2026-12
      - Status
    * - function_tt
      - 0.1 dB or less
-     - 0.004423
-     - 0.004423 at tt
+     - 0.003469
+     - 0.003469 at tt
      - met
    * - function
      - 0.1 dB or less
-     - 0.004423
-     - 0.01052 at ss_hot
+     - 0.003469
+     - 0.008407 at ss_hot
      - met
    * - settling
      - 1000 ns or less
-     - 525.9
-     - 642.9 at ss_hot
+     - 513.3
+     - 644.4 at ss_hot
      - met
    * - pm_differential
      - 55 deg or more
-     - 61.27
-     - 55.31 at ff_cold
+     - 64.79
+     - 58.39 at ff_cold
      - met
    * - pm_common_mode
      - 45 deg or more
-     - 89.48
-     - 83.01 at ff_cold
+     - 92.12
+     - 86.97 at ff_cold
      - met
    * - dc_gain
      - 80 dB or more
-     - 91.05
-     - 84.48 at ff_hot
+     - 92.48
+     - 85.49 at ss_hot
      - met
    * - gain_0db
      - -0.1 to 0.1 dB
-     - 3 sigma -0.009201 to 0.02025
-     - 0.03469 at ss_cold, 3sigma of 12 samples
+     - 3 sigma -0.02121 to 0.0291
+     - 0.04131 at ss_cold, 3sigma of 12 samples
      - met
    * - gain_6db
      - -0.1 to 0.1 dB
-     - 3 sigma -0.01563 to 0.02607
-     - 0.04158 at ss_cold, 3sigma of 12 samples
+     - 3 sigma -0.02613 to 0.03265
+     - 0.0461 at ss_cold, 3sigma of 12 samples
      - met
    * - gain_12db
      - -0.1 to 0.1 dB
-     - 3 sigma -0.02387 to 0.02914
-     - 0.0385 at ss_cold, 3sigma of 12 samples
+     - 3 sigma -0.02609 to 0.02751
+     - 0.03686 at ss_cold, 3sigma of 12 samples
      - met
    * - gain_18db
      - -0.1 to 0.1 dB
-     - 3 sigma -0.02702 to 0.03439
-     - 0.04761 at ss_cold, 3sigma of 12 samples
+     - 3 sigma -0.02516 to 0.02519
+     - 0.03881 at ss_cold, 3sigma of 12 samples
      - met
    * - gain_24db
      - -0.1 to 0.1 dB
-     - 3 sigma -0.03426 to 0.05074
-     - 0.06635 at ss_cold, 3sigma of 12 samples
+     - 3 sigma -0.03926 to 0.03473
+     - 0.05044 at ss_cold, 3sigma of 12 samples
      - met
    * - offset
      - -6 to 6 mV
-     - 3 sigma -2.766 to 3.12
-     - 3.12 at tt, 3sigma of 30 samples
+     - 3 sigma -3.51 to 3.413
+     - -3.51 at tt, 3sigma of 30 samples
      - met
    * - noise
      - 40 uVrms or less
-     - 29.05
-     - 38.34 at ss_hot
+     - 28.42
+     - 36.77 at ss_hot
      - met
    * - supply_current
      - 100 uA or less
-     - 95.82
-     - 95.82 at tt
+     - 90.93
+     - 90.93 at tt
      - met
    * - thd
      - -60 dB or less
-     - -95.28
-     - -95.28 at tt
+     - -95.4
+     - -95.4 at tt
      - stretch, met
    * - startup
      - 20 us or less
-     - 3.603
-     - 6.338 at ss_cold
+     - 4.401
+     - 7.859 at ss_cold
      - met
    * - model_settling
      - 15 % or less
-     - 7.261
-     - 10.35 at ss_cold
+     - 7.431
+     - 7.431 at tt
      - met
    * - sequencer_bench
      - 0 or less
@@ -534,123 +537,178 @@ Run: bash .ci/run on a clean clone of commit 681ea4d with an empty HOME, 2026-12
      - met
    * - model_zero_place
      - 2 to 5
-     - 2.757
-     - 2.331 at ss_cold
+     - 2.695
+     - 2.514 at ss_hot
      - met
+   * - model_settling_24db
+     - 15 % or less
+     - 0.8268
+     - 24.65 at ff_cold
+     - pending
    * - settle_slew
      - 250 ns or less
-     - 188.8
-     - 220.2 at ss_hot
+     - 191.9
+     - 221.2 at ss_hot
      - met
    * - settle_linear
      - 550 ns or less
-     - 337.1
-     - 422.7 at ss_hot
+     - 321.5
+     - 423.2 at ss_hot
      - met
    * - slow_residue
      - 0.05 % or less
-     - 0.009034
-     - 0.03773 at ss_hot
+     - 0.01767
+     - 0.04151 at ss_hot
      - met
+   * - settling_mismatch
+     - 1000 ns or less
+     - 12 samples 488.5 to 641.6
+     - 815.7 at ss_hot sample 8
+     - met
+   * - residue_mismatch
+     - 0.05 % or less
+     - 12 samples 0.01612 to 0.02336
+     - 0.2041 at ss_hot sample 8
+     - pending
    * - settle_kick
      - 1000 ns or less
-     - 429.4
-     - 573 at ff_hot
+     - 534.1
+     - 747.2 at ss_hot
      - met
    * - keeper_delay
      - 1 ns or more
      - 3.368
-     - 1.948 at ff_cold
+     - 1.949 at ff_cold
      - met
    * - settle_reconnect
      - 1000 ns or less
-     - 428.7
-     - 580.8 at ss_hot
+     - 435.1
+     - 560 at ss_hot
+     - met
+   * - kick_24db
+     - 1 mV or less
+     - 0.7333
+     - 0.7333 at tt
      - met
    * - pole_residue
      - 0.05 % or less
-     - 0.0003633
-     - 0.006495 at ss_hot
+     - 0.005372
+     - 0.01192 at ss_hot
      - met
    * - rc_zero_plan
      - 1.5 to 2.5 MHz
-     - 1.712
-     - 1.413 at ss_hot
+     - 1.559
+     - 1.283 at ss_hot
      - stretch, missed
    * - input_node_plan
      - 250 fF or less
-     - 285.3
-     - 297.7 at ff_cold
+     - 283.9
+     - 296.3 at ff_cold
      - stretch, missed
    * - crossover
      - 3.5 to 7 MHz
-     - 4.672
-     - 3.557 at ss_hot
+     - 4.622
+     - 3.606 at ss_hot
      - met
    * - pm_6db
      - 45 deg or more
-     - 62.09
-     - 58.7 at ff_cold
+     - 64.45
+     - 60.58 at ff_cold
      - met
    * - pm_12db
      - 45 deg or more
-     - 62.33
-     - 61.27 at ff_cold
+     - 63.53
+     - 61.97 at ff_cold
      - met
    * - pm_18db
      - 45 deg or more
-     - 61.82
-     - 61.18 at ff_cold
+     - 62.08
+     - 61.03 at ff_cold
      - met
    * - pm_24db
      - 45 deg or more
-     - 63.16
-     - 60.71 at ss_cold
+     - 62.68
+     - 60.71 at ff_cold
      - met
    * - pm_force_24db
      - 60 deg or more
-     - 61.37
-     - 61.06 at ss_hot
+     - 61.45
+     - 60.86 at ff_hot
      - met
    * - pm_noload_dm
-     - 45 deg or more
-     - 59.67
-     - 53.71 at ff_cold
+     - 55 deg or more
+     - 62.98
+     - 57.24 at ff_cold
      - met
+   * - pm_target_tracking
+     - 57 deg or more
+     - 64.79
+     - 58.39 at ff_cold
+     - stretch, met
+   * - pm_target_converting
+     - 57 deg or more
+     - 62.98
+     - 57.24 at ff_cold
+     - stretch, met
    * - gm_outputs_open
      - 6 dB or more
-     - 15.49
-     - 13.42 at ss_cold
+     - 13.13
+     - 11.16 at ss_cold
      - met
    * - pm_noload_cm
      - 45 deg or more
-     - 88.7
-     - 81.49 at ff_cold
+     - 91.1
+     - 86.33 at ff_cold
+     - met
+   * - pm_cm1
+     - 45 deg or more
+     - 54.32
+     - 47.66 at ss_cold
+     - met
+   * - pm_cm2
+     - 45 deg or more
+     - 76.16
+     - 65.59 at ss_cold
      - met
    * - cm_error
      - 10 mV or less
-     - 3.148
-     - 8.419 at ff_cold
+     - 3.74
+     - 8.531 at ff_cold
      - met
    * - cm_gain_fullscale
      - 6 dB or more
-     - 12.36
-     - 9.629 at ss_hot
+     - 12.29
+     - 9.458 at ss_hot
      - met
    * - pm_cm_fullscale
      - 45 deg or more
-     - 100.7
-     - 98.18 at ff_hot
+     - 99.76
+     - 94.35 at ff_hot
+     - met
+   * - cm_error_mismatch
+     - 10 mV or less
+     - 3 sigma -11.39 to 32.37
+     - 39.95 at ss_cold, 3sigma of 12 samples
+     - pending
+   * - startup_mismatch
+     - 20 us or less
+     - 12 samples 4.379 to 4.447
+     - 8.013 at ss_cold sample 9
+     - met
+   * - function_mismatch
+     - 0.1 dB or less
+     - 12 samples 0.006157 to 0.03587
+     - 0.04086 at ss_hot sample 9
      - met
    * - ring_idle
      - 2 mV or less
-     - 0.00046
-     - 0.001252 at ss_cold
+     - 0.0006307
+     - 0.00622 at ss_cold
      - met
    * - ring_done
      - 2 mV or less
-     - 0.0004319
-     - 0.002607 at ss_hot
+     - 0.004541
+     - 0.01209 at ff_hot
      - met
    * - switch_tap
      - 10 kohm or less
@@ -679,8 +737,8 @@ Run: bash .ci/run on a clean clone of commit 681ea4d with an empty HOME, 2026-12
      - met
    * - ladder_ratio
      - 0.005 dB or less
-     - 0.0007762
-     - 0.003165 at ff_hot
+     - 0.0007795
+     - 0.00322 at ff_hot
      - met
    * - rppd_noise
      - 0.9 to 1.1
@@ -1009,14 +1067,15 @@ The items below stand on the pending list (``signoff/pending``) with their figur
    * - Item
      - Figure and reason
    * - cm_error_mismatch
-     - The output common-mode error exceeds the row's 10 mV at 3 sigma of 12
-       mismatch samples (cmsweep bench, extracted layout; the figure of the
-       sign-off run is in section 6). The nominal cm_error row is met at every
-       corner. Three common-mode loops were tried without success (Design notes,
+     - The output common-mode error reaches 39.95 mV at 3 sigma of 12 mismatch
+       samples at ss_cold against the row's 10 mV (cmsweep bench, extracted
+       layout, the sign-off run of section 6). The nominal cm_error row is met at
+       every corner (8.5 mV worst). Three common-mode loops were tried without success (Design notes,
        section 50).
    * - residue_mismatch
-     - 0.205% at ss_hot against 0.05% for the 0 dB full-scale step after 700 ns,
-       9 of 12 samples over (step bench, extracted layout). tt and ss_cold are met
+     - 0.204% at ss_hot against 0.05% for the 0 dB full-scale step after 700 ns,
+       9 of 12 samples over (step bench, extracted layout, the sign-off run of
+       section 6). tt and ss_cold are met
        and every sample settles within 1000 ns (Design notes, section 54).
    * - model_settling_24db
      - 24.7% at ff_cold and 20.0% at ss_cold against 15% (model bench, extracted
@@ -1041,8 +1100,6 @@ The items below stand on the pending list (``signoff/pending``) with their figur
    * - cmsweep_operating_point
      - At tt the common-mode sweep's first point reached its operating point only
        through ngspice's transient fallback (Design notes, section 31).
-   * - ci_cpu_time
-     - CPU time of a clean-clone CI run against 200 CPU-minutes (README, section 2).
    * - code_32db, power_down, chopped_mode, drawn_blocks
      - The 32 dB code, power-down, the chopped low-frequency mode and the layouts
        of the ladder, test bus, keeper and bias are not built yet.

@@ -1129,7 +1129,7 @@ need no spine.
 A lead on the stage-1 loop alone costs slow residue (design note 53), so the stage-1
 lead was held at 0.5 pF, and a 1 pF lead across the cm2s half of the stage-2 sense
 resistors lifts both margins by 10 to 15 degrees. On the final layout the figures are
-(commit 49501b8 and later, extracted core):
+those of the clean-clone sign-off run of commit cc97627 (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -1138,10 +1138,10 @@ resistors lifts both margins by 10 to 15 degrees. On the final layout the figure
      - Worst over the five corners
      - Before
    * - pm_cm1
-     - 47.9 deg at ss_cold
+     - 47.7 deg at ss_cold
      - 35.0 deg (schematic)
    * - pm_cm2
-     - 66.0 deg at ss_cold
+     - 65.6 deg at ss_cold
      - 52.4 deg (schematic)
    * - pm_differential
      - 58.4 deg at ff_cold
@@ -1150,7 +1150,7 @@ resistors lifts both margins by 10 to 15 degrees. On the final layout the figure
      - 57.2 deg at ff_cold
      - 56.3 deg
    * - kick_24db
-     - 0.74 mV at tt
+     - 0.73 mV at tt
      - 2.68 mV at ss_hot
    * - startup_mismatch
      - 8.0 us at ss_cold
@@ -1159,10 +1159,9 @@ resistors lifts both margins by 10 to 15 degrees. On the final layout the figure
      - 0.042% at ss_hot
      - 0.043%
 
-The margins come from the loop bench, kick_24db from the conversion bench, and the
-residue from the settle bench, each at all five corners, and start-up from the startup
-bench with 12 samples at tt, ss_hot and ss_cold (8.0 us; 7.9 us nominal at ss_cold). The
-plan's 57-degree target is now met in both ADC states.
+The figures before are those of commit e3da00b, from the runs that design notes 43,
+46 and 49 name and that commit's sign-off runs. Start-up at ss_cold is 7.9 us nominal and 8.0 us worst of the 12 samples, against
+about 14 us before. The plan's 57-degree target is now met in both ADC states.
 
 53. Lead speed against the full-scale residue
 =============================================
@@ -1265,7 +1264,13 @@ a step limit that keeps its figures: 2 ns for the settle bench and the model's
 transistor steps, 5 ns for the conversion bench, 20 ns for the function and startup
 benches, and 40 ns for the test mode, whose controller output delay became a parameter
 (45 ns there, 25 ns in the function bench) so that it stays above the step limit.
-Gains moved by 0.0003 dB or less, times by 0.07% and the residue by 0.15%.
+Gains moved by 0.0003 dB or less, times by 0.07% and the residue by 0.15%. These
+limits replace the 20 and 25 ns of notes 38 and 39. The clean-clone CI run of commit
+cc97627, with the 36 step samples added, took 154 CPU-minutes of user time and 21 minutes
+49 seconds of wall time on 8 cores. The planted Rc-replica fault
+reran the model bench at every corner; it now aims at the loop bench, where it moves
+crossover to 9.8 MHz at ss_cold against the 7 MHz row and the differential margin to
+48.7 degrees at ff_cold (loop bench with the fault's patch, five corners).
 
 KLU lost the operating point three times: the cmsweep bench at ss_hot with the final
 OTA, one ss_cold mismatch sample of the step bench, and the settle bench at ss_cold with

@@ -128,7 +128,8 @@ def entries(rows, values, items, pending, name):
 
 
 def typical_text(key, typical):
-    """The tt figure, or the 3 sigma band that a sampled row reports as two values."""
+    """The tt figure, the 3 sigma band that a sampled row reports as two values,
+    or the span of a row whose every sample is judged."""
     if not typical:
         return "-"
     if len(typical) == 1 and "sigma" not in typical[0]["where"]:
@@ -136,6 +137,11 @@ def typical_text(key, typical):
     if len(typical) == 2 and all("3sigma" in entry["where"] for entry in typical):
         low, high = sorted(float(entry["value"]) for entry in typical)
         return f"3 sigma {low:.4g} to {high:.4g}"
+    samples = {entry["where"] for entry in typical}
+    if len(typical) > 1 and len(samples) == len(typical) and all(
+            re.fullmatch(r"tt sample \d+", where) for where in samples):
+        low, high = sorted(float(entry["value"]) for entry in typical)[::len(typical) - 1]
+        return f"{len(typical)} samples {low:.4g} to {high:.4g}"
     raise TableError(f"row {key}: {len(typical)} values at tt, at "
                      + "; ".join(entry["where"] for entry in typical))
 

@@ -109,3 +109,25 @@ def test_values_at_tt_that_are_no_band_fail():
         values = [{"row": "settling", "where": where, "value": "526"} for where in wheres]
         with pytest.raises(tables.TableError, match="values at tt"):
             tables.entries(rows, values, items, set(), "pga")
+
+
+def test_every_sample_row_gives_its_span_in_either_order():
+    rows = [{"name": "startup_mismatch", "figure": "startup.start_us", "max": 20}]
+    items = {"startup_mismatch": {"status": "pass",
+                                  "text": "8.0 us (at most 20) at ss_cold sample 9"}}
+    for order in ((4.41, 7.9, 5.2), (7.9, 5.2, 4.41)):
+        values = [{"row": "startup_mismatch", "where": f"tt sample {index + 1}",
+                   "value": str(value)} for index, value in enumerate(order)]
+        assert tables.entries(rows, values, items, set(), "pga")[0][2] == \
+            "3 samples 4.41 to 7.9"
+
+
+def test_samples_mixed_with_the_nominal_or_repeated_fail():
+    rows = [{"name": "startup_mismatch", "figure": "startup.start_us", "max": 20}]
+    items = {"startup_mismatch": {"status": "pass", "text": "8 us (at most 20) at tt"}}
+    for wheres in (["tt", "tt sample 1"], ["tt sample 1", "tt sample 1"],
+                   ["tt sample 1", "tt, 3sigma of 12 samples"], ["tt sample x", "tt sample 2"]):
+        values = [{"row": "startup_mismatch", "where": where, "value": "5"}
+                  for where in wheres]
+        with pytest.raises(tables.TableError, match="values at tt"):
+            tables.entries(rows, values, items, set(), "pga")

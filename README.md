@@ -5,7 +5,9 @@ Gatva PGA is a fully differential programmable-gain amplifier in IHP SG13G2 at
 gives 0, 6, 12, 18 and 24 dB from an rppd ladder whose tap switches sit at the OTA
 inputs and carry no signal current. The OTA has three stages with embedded
 compensation (Cc2 and Rc across the second stage, Cc1 into the third stage's
-cascode source), so no capacitor loads the outputs. While the ADC converts and its
+cascode source), so no capacitor loads the outputs. The loads of stages 1 and 2
+take their own stage's common mode through rhigh sense resistors with lead
+capacitors. While the ADC converts and its
 sampling switch is open, a keeper holds 2 pF on each output, so the loop always
 sees the load that it is compensated for. A production tester can force a voltage
 pair onto the ladder inputs, sense those nodes and read offset and every gain step
@@ -44,8 +46,8 @@ it is the 3-sigma band about the mean of the fixed-seed mismatch samples at tt. 
 worst column is the figure that the run judged over the corners and samples of the
 row. model_settling compares the real-number model with the transistors, and the
 sequencer and flow rows come from the controller's bench and flow, which run once.
-Stretch rows gate nothing. Rows missed and listed in `signoff/pending` read
-"missed" with their figure; the others gate the run.
+Stretch rows gate nothing. A row that is missed and stands on `signoff/pending`
+reads "pending" with its figure; every other row gates the run.
 
 This revision damps the two local common-mode loops of the OTA and gives each a
 margin row (pm_cm1, pm_cm2, design notes 52 and 53), runs the 0 dB full-scale step
@@ -56,27 +58,27 @@ and cm_error_mismatch stay on the pending list with their figures.
 
 <!-- results table start -->
 
-Run: bash .ci/run on a clean clone of commit 681ea4d with an empty HOME, 2026-12-25, signoff run signoff/pga.toml, SIGNOFF PASS.
+Run: bash .ci/run on a clean clone of commit cc97627 with an empty HOME, 2026-12-26, signoff run signoff/pga.toml, SIGNOFF OPEN.
 
 | Row | Limit | tt | Worst of the run | Status |
 |---|---|---|---|---|
-| function_tt | 0.1 dB or less | 0.004423 | 0.004423 at tt | met |
-| function | 0.1 dB or less | 0.004423 | 0.01052 at ss_hot | met |
-| settling | 1000 ns or less | 525.9 | 642.9 at ss_hot | met |
-| pm_differential | 55 deg or more | 61.27 | 55.31 at ff_cold | met |
-| pm_common_mode | 45 deg or more | 89.48 | 83.01 at ff_cold | met |
-| dc_gain | 80 dB or more | 91.05 | 84.48 at ff_hot | met |
-| gain_0db | -0.1 to 0.1 dB | 3 sigma -0.009201 to 0.02025 | 0.03469 at ss_cold, 3sigma of 12 samples | met |
-| gain_6db | -0.1 to 0.1 dB | 3 sigma -0.01563 to 0.02607 | 0.04158 at ss_cold, 3sigma of 12 samples | met |
-| gain_12db | -0.1 to 0.1 dB | 3 sigma -0.02387 to 0.02914 | 0.0385 at ss_cold, 3sigma of 12 samples | met |
-| gain_18db | -0.1 to 0.1 dB | 3 sigma -0.02702 to 0.03439 | 0.04761 at ss_cold, 3sigma of 12 samples | met |
-| gain_24db | -0.1 to 0.1 dB | 3 sigma -0.03426 to 0.05074 | 0.06635 at ss_cold, 3sigma of 12 samples | met |
-| offset | -6 to 6 mV | 3 sigma -2.766 to 3.12 | 3.12 at tt, 3sigma of 30 samples | met |
-| noise | 40 uVrms or less | 29.05 | 38.34 at ss_hot | met |
-| supply_current | 100 uA or less | 95.82 | 95.82 at tt | met |
-| thd | -60 dB or less | -95.28 | -95.28 at tt | stretch, met |
-| startup | 20 us or less | 3.603 | 6.338 at ss_cold | met |
-| model_settling | 15 % or less | 7.261 | 10.35 at ss_cold | met |
+| function_tt | 0.1 dB or less | 0.003469 | 0.003469 at tt | met |
+| function | 0.1 dB or less | 0.003469 | 0.008407 at ss_hot | met |
+| settling | 1000 ns or less | 513.3 | 644.4 at ss_hot | met |
+| pm_differential | 55 deg or more | 64.79 | 58.39 at ff_cold | met |
+| pm_common_mode | 45 deg or more | 92.12 | 86.97 at ff_cold | met |
+| dc_gain | 80 dB or more | 92.48 | 85.49 at ss_hot | met |
+| gain_0db | -0.1 to 0.1 dB | 3 sigma -0.02121 to 0.0291 | 0.04131 at ss_cold, 3sigma of 12 samples | met |
+| gain_6db | -0.1 to 0.1 dB | 3 sigma -0.02613 to 0.03265 | 0.0461 at ss_cold, 3sigma of 12 samples | met |
+| gain_12db | -0.1 to 0.1 dB | 3 sigma -0.02609 to 0.02751 | 0.03686 at ss_cold, 3sigma of 12 samples | met |
+| gain_18db | -0.1 to 0.1 dB | 3 sigma -0.02516 to 0.02519 | 0.03881 at ss_cold, 3sigma of 12 samples | met |
+| gain_24db | -0.1 to 0.1 dB | 3 sigma -0.03926 to 0.03473 | 0.05044 at ss_cold, 3sigma of 12 samples | met |
+| offset | -6 to 6 mV | 3 sigma -3.51 to 3.413 | -3.51 at tt, 3sigma of 30 samples | met |
+| noise | 40 uVrms or less | 28.42 | 36.77 at ss_hot | met |
+| supply_current | 100 uA or less | 90.93 | 90.93 at tt | met |
+| thd | -60 dB or less | -95.4 | -95.4 at tt | stretch, met |
+| startup | 20 us or less | 4.401 | 7.859 at ss_cold | met |
+| model_settling | 15 % or less | 7.431 | 7.431 at tt | met |
 | sequencer_bench | 0 or less | 0 | 0 at tt | met |
 | sequencer_reset | 0 or less | 0 | 0 at tt | met |
 | flow_routing | 0 or less | 0 | 0 at tt | met |
@@ -84,39 +86,48 @@ Run: bash .ci/run on a clean clone of commit 681ea4d with an empty HOME, 2026-12
 | flow_hold_slow | 0 ns or more | 0.3481 | 0.3481 at tt | met |
 | flow_setup_fast | 0 ns or more | 59.24 | 59.24 at tt | met |
 | flow_hold_fast | 0 ns or more | 0.1161 | 0.1161 at tt | met |
-| model_zero_place | 2 to 5 | 2.757 | 2.331 at ss_cold | met |
-| settle_slew | 250 ns or less | 188.8 | 220.2 at ss_hot | met |
-| settle_linear | 550 ns or less | 337.1 | 422.7 at ss_hot | met |
-| slow_residue | 0.05 % or less | 0.009034 | 0.03773 at ss_hot | met |
-| settle_kick | 1000 ns or less | 429.4 | 573 at ff_hot | met |
-| keeper_delay | 1 ns or more | 3.368 | 1.948 at ff_cold | met |
-| settle_reconnect | 1000 ns or less | 428.7 | 580.8 at ss_hot | met |
-| pole_residue | 0.05 % or less | 0.0003633 | 0.006495 at ss_hot | met |
-| rc_zero_plan | 1.5 to 2.5 MHz | 1.712 | 1.413 at ss_hot | stretch, missed |
-| input_node_plan | 250 fF or less | 285.3 | 297.7 at ff_cold | stretch, missed |
-| crossover | 3.5 to 7 MHz | 4.672 | 3.557 at ss_hot | met |
-| pm_6db | 45 deg or more | 62.09 | 58.7 at ff_cold | met |
-| pm_12db | 45 deg or more | 62.33 | 61.27 at ff_cold | met |
-| pm_18db | 45 deg or more | 61.82 | 61.18 at ff_cold | met |
-| pm_24db | 45 deg or more | 63.16 | 60.71 at ss_cold | met |
-| pm_force_24db | 60 deg or more | 61.37 | 61.06 at ss_hot | met |
-| pm_noload_dm | 45 deg or more | 59.67 | 53.71 at ff_cold | met |
-| gm_outputs_open | 6 dB or more | 15.49 | 13.42 at ss_cold | met |
-| pm_noload_cm | 45 deg or more | 88.7 | 81.49 at ff_cold | met |
-| cm_error | 10 mV or less | 3.148 | 8.419 at ff_cold | met |
-| cm_gain_fullscale | 6 dB or more | 12.36 | 9.629 at ss_hot | met |
-| pm_cm_fullscale | 45 deg or more | 100.7 | 98.18 at ff_hot | met |
-| ring_idle | 2 mV or less | 0.00046 | 0.001252 at ss_cold | met |
-| ring_done | 2 mV or less | 0.0004319 | 0.002607 at ss_hot | met |
+| model_zero_place | 2 to 5 | 2.695 | 2.514 at ss_hot | met |
+| model_settling_24db | 15 % or less | 0.8268 | 24.65 at ff_cold | pending |
+| settle_slew | 250 ns or less | 191.9 | 221.2 at ss_hot | met |
+| settle_linear | 550 ns or less | 321.5 | 423.2 at ss_hot | met |
+| slow_residue | 0.05 % or less | 0.01767 | 0.04151 at ss_hot | met |
+| settling_mismatch | 1000 ns or less | 12 samples 488.5 to 641.6 | 815.7 at ss_hot sample 8 | met |
+| residue_mismatch | 0.05 % or less | 12 samples 0.01612 to 0.02336 | 0.2041 at ss_hot sample 8 | pending |
+| settle_kick | 1000 ns or less | 534.1 | 747.2 at ss_hot | met |
+| keeper_delay | 1 ns or more | 3.368 | 1.949 at ff_cold | met |
+| settle_reconnect | 1000 ns or less | 435.1 | 560 at ss_hot | met |
+| kick_24db | 1 mV or less | 0.7333 | 0.7333 at tt | met |
+| pole_residue | 0.05 % or less | 0.005372 | 0.01192 at ss_hot | met |
+| rc_zero_plan | 1.5 to 2.5 MHz | 1.559 | 1.283 at ss_hot | stretch, missed |
+| input_node_plan | 250 fF or less | 283.9 | 296.3 at ff_cold | stretch, missed |
+| crossover | 3.5 to 7 MHz | 4.622 | 3.606 at ss_hot | met |
+| pm_6db | 45 deg or more | 64.45 | 60.58 at ff_cold | met |
+| pm_12db | 45 deg or more | 63.53 | 61.97 at ff_cold | met |
+| pm_18db | 45 deg or more | 62.08 | 61.03 at ff_cold | met |
+| pm_24db | 45 deg or more | 62.68 | 60.71 at ff_cold | met |
+| pm_force_24db | 60 deg or more | 61.45 | 60.86 at ff_hot | met |
+| pm_noload_dm | 55 deg or more | 62.98 | 57.24 at ff_cold | met |
+| pm_target_tracking | 57 deg or more | 64.79 | 58.39 at ff_cold | stretch, met |
+| pm_target_converting | 57 deg or more | 62.98 | 57.24 at ff_cold | stretch, met |
+| gm_outputs_open | 6 dB or more | 13.13 | 11.16 at ss_cold | met |
+| pm_noload_cm | 45 deg or more | 91.1 | 86.33 at ff_cold | met |
+| pm_cm1 | 45 deg or more | 54.32 | 47.66 at ss_cold | met |
+| pm_cm2 | 45 deg or more | 76.16 | 65.59 at ss_cold | met |
+| cm_error | 10 mV or less | 3.74 | 8.531 at ff_cold | met |
+| cm_gain_fullscale | 6 dB or more | 12.29 | 9.458 at ss_hot | met |
+| pm_cm_fullscale | 45 deg or more | 99.76 | 94.35 at ff_hot | met |
+| cm_error_mismatch | 10 mV or less | 3 sigma -11.39 to 32.37 | 39.95 at ss_cold, 3sigma of 12 samples | pending |
+| startup_mismatch | 20 us or less | 12 samples 4.379 to 4.447 | 8.013 at ss_cold sample 9 | met |
+| function_mismatch | 0.1 dB or less | 12 samples 0.006157 to 0.03587 | 0.04086 at ss_hot sample 9 | met |
+| ring_idle | 2 mV or less | 0.0006307 | 0.00622 at ss_cold | met |
+| ring_done | 2 mV or less | 0.004541 | 0.01209 at ff_hot | met |
 | switch_tap | 10 kohm or less | 1.044 | 4.444 at ss_cold | met |
 | switch_tap_hot | 2.5 kohm or less | - | 2.208 at ss_hot | met |
 | switch_force | 5 kohm or less | 0.7905 | 2.413 at ss_cold | met |
 | switch_sense | 5 kohm or less | 1.064 | 3.368 at ss_cold | met |
 | switch_pad | 5 kohm or less | 1.064 | 3.368 at ss_cold | met |
-| ladder_ratio | 0.005 dB or less | 0.0007762 | 0.003165 at ff_hot | met |
+| ladder_ratio | 0.005 dB or less | 0.0007795 | 0.00322 at ff_hot | met |
 | rppd_noise | 0.9 to 1.1 | 1 | 1 at tt | met |
-| lu_b | 0 or less | 0 | 0 at tt | met |
-| wide_space | 0 or less | 0 | 0 at tt | met |
 
 <!-- results table end -->
 
@@ -146,14 +157,14 @@ Each command does all of its set-up on a fresh machine of this kind.
 `.ci/run` installs the Python packages it uses (pytest, numpy, matplotlib) and then runs
 `make check`, which builds the controller for ngspice and the drawn core, runs
 `python3 -m pytest -q tests` and `signoff run` on every configuration in `signoff/`,
-and prints `signoff/pending`. The last clean-clone run (commit @CICOMMIT@, 8 cores,
-empty HOME) took @CIWALL@ of wall time and @CICPU@ CPU-minutes of user time, against
-the 30-minute aim and the 200 CPU-minutes that keep a 2-core machine inside CI's
-120 minutes. The settle, conversion and loop benches run on KLU, and each transient
-bench has a step limit that keeps its figures (design note 55). The test mode's 83
-runs take about 67 CPU-minutes, the model bench about 18 and the mismatch samples of
-the step, function, start-up and common-mode sweep benches about 90. `make main` took
-@MAINWALL@ of wall time and @MAINCPU@ CPU-minutes on the same machine.
+and prints `signoff/pending`. The last clean-clone run (commit cc97627, 8 cores,
+empty HOME) took 21 minutes 49 seconds of wall time, within the 30-minute aim, and
+154 CPU-minutes of user time and 1.8 of system time, under the 200 CPU-minutes that
+keep a 2-core machine inside CI's 120 minutes. The settle, conversion and loop
+benches run on KLU, and each transient bench has a step limit that keeps its figures
+(design note 55). By single runs at tt, the test mode's 83 runs take about
+67 CPU-minutes and the 36 mismatch samples of the step bench about 42. `make main` took
+45 seconds of wall time and 0.75 CPU-minutes on the same machine.
 
 ## 3. Sign-off
 
@@ -166,7 +177,7 @@ The planted fault of `signoff/pga_core.toml`, layout_tie_dropped, draws pga_cmfb
 without the ptap strip of its DDA pair row, which LU.b catches. The last line of a
 run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list, and is not a sign-off. This revision ends in
-@VERDICT@ for `signoff/pga.toml`, whose failing rows stand on the pending list with
+SIGNOFF OPEN for `signoff/pga.toml`, whose failing rows stand on the pending list with
 their figures and the designs tried: cm_error_mismatch, the output common-mode error
 at 3 sigma of the mismatch samples (design note 50), residue_mismatch, the slow residue
 of the 0 dB full-scale step under mismatch at ss_hot (design note 54), and
