@@ -1,20 +1,20 @@
 # Gatva PGA
 
-Gatva PGA is a fully differential programmable-gain amplifier in IHP SG13G2 at
-1.2 V, placed in front of a 10-bit SAR ADC with 1 V differential full scale. It
-gives 0, 6, 12, 18 and 24 dB from an rppd ladder whose tap switches sit at the OTA
-inputs and carry no signal current. The OTA has three stages with embedded
-compensation (Cc2 and Rc across the second stage, Cc1 into the third stage's
-cascode source), so no capacitor loads the outputs. The loads of stages 1 and 2
-take their own stage's common mode through rhigh sense resistors with lead
-capacitors. While the ADC converts and its
-sampling switch is open, a keeper holds 2 pF on each output, so the loop always
-sees the load that it is compensated for. A production tester can force a voltage
-pair onto the ladder inputs, sense those nodes and read offset and every gain step
-through two pads, sequenced by a small SystemVerilog controller. The OTA and the
-common-mode loop are drawn and signed off extracted. A real-number SystemVerilog
-model of the whole PGA, with its parameters taken from block simulations at each
-corner, serves chip-level simulation. The datasheet is `doc/datasheet.rst`.
+Gatva PGA is a fully differential programmable-gain amplifier in IHP SG13G2 at 1.2
+V, placed in front of a 10-bit SAR ADC with 1 V differential full scale. It gives 0,
+6, 12, 18 and 24 dB from an rppd ladder whose tap switches sit at the OTA inputs and
+carry no signal current. The OTA has three stages with embedded compensation (Cc2
+and Rc across the second stage, Cc1 into the third stage's cascode source), so no
+capacitor loads the outputs. The loads of stages 1 and 2 take their own stage's
+common mode through rhigh sense resistors with lead capacitors. While the ADC
+converts and its sampling switch is open, a keeper holds 2 pF on each output, so the
+loop always sees the load that it is compensated for. A production tester can force
+a voltage pair onto the ladder inputs, sense those nodes and read offset and every
+gain step through two pads, sequenced by a small SystemVerilog controller. The OTA
+and the common-mode loop are drawn and signed off extracted. A real-number
+SystemVerilog model of the whole PGA, with its parameters taken from block
+simulations at each corner, serves chip-level simulation. The datasheet is
+`doc/datasheet.rst`.
 
 ```
  inp o--+--[ ladder P: rppd ]-----------------------------+--o outn
