@@ -1223,10 +1223,11 @@ the settle bench lost its operating point at ss_cold on KLU (design note 55).
 The step bench runs the settle bench's 0 dB full-scale step alone, with 12 samples at
 tt, ss_hot and ss_cold. Every sample settles within 816 ns (row settling_mismatch), but
 9 of the 12 ss_hot samples leave more than 0.05% of the step after 700 ns, the worst
-0.205% (row residue_mismatch). At tt the worst is 0.023% and at ss_cold 0.046%. The
+0.204% (row residue_mismatch). At tt the worst is 0.023% and at ss_cold 0.046%. The
 previous OTA gave 0.225% at ss_hot on the same seeds. The misses are an undershoot of
 0.1 to 0.2% near 650 to 700 ns after the step. They do not follow the sample's output
-common-mode error (cmsweep bench, same seeds, ss_hot):
+common-mode error (cmsweep bench, same seeds, ss_hot; both benches from the clean-clone
+sign-off run of commit aa697fa):
 
 .. list-table::
    :header-rows: 1
@@ -1235,16 +1236,16 @@ common-mode error (cmsweep bench, same seeds, ss_hot):
      - residue (%)
      - worst common-mode error (mV)
    * - 2
-     - 0.185
-     - 2.7
+     - 0.184
+     - 2.5
    * - 8
-     - 0.205
+     - 0.204
      - 4.5
    * - 10
-     - 0.148
+     - 0.147
      - 5.4
    * - 12
-     - 0.029
+     - 0.028
      - 26.4
 
 The likely path is the common-mode recovery of design note 53, which mismatch between

@@ -160,7 +160,9 @@ Each command does all of its set-up on a fresh machine of this kind.
 and prints `signoff/pending`. The last clean-clone run (commit cc97627, 8 cores,
 empty HOME) took 21 minutes 49 seconds of wall time, within the 30-minute aim, and
 154 CPU-minutes of user time and 1.8 of system time, under the 200 CPU-minutes that
-keep a 2-core machine inside CI's 120 minutes. The settle, conversion and loop
+keep a 2-core machine inside CI's 120 minutes. A second clean-clone run, of commit
+aa697fa, whose changes since cc97627 are documents and the tables script, took
+23 minutes 7 seconds and 163 CPU-minutes, with the same verdicts. The settle, conversion and loop
 benches run on KLU, and each transient bench has a step limit that keeps its figures
 (design note 55). By single runs at tt, the test mode's 83 runs take about
 67 CPU-minutes and the 36 mismatch samples of the step bench about 42. `make main` took
