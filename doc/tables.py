@@ -140,8 +140,8 @@ def typical_text(key, typical):
     samples = {entry["where"] for entry in typical}
     if len(typical) > 1 and len(samples) == len(typical) and all(
             re.fullmatch(r"tt sample \d+", where) for where in samples):
-        low, high = sorted(float(entry["value"]) for entry in typical)[::len(typical) - 1]
-        return f"{len(typical)} samples {low:.4g} to {high:.4g}"
+        spread = [float(entry["value"]) for entry in typical]
+        return f"{len(typical)} samples {min(spread):.4g} to {max(spread):.4g}"
     raise TableError(f"row {key}: {len(typical)} values at tt, at "
                      + "; ".join(entry["where"] for entry in typical))
 

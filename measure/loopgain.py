@@ -24,6 +24,10 @@ def parser():
     return result
 
 
+def phase_deg(loop):
+    return np.degrees(np.unwrap(np.angle(loop)))
+
+
 def named(figures, loop):
     """Put a loop name after the first word of each figure's name."""
     if not loop:
@@ -44,7 +48,7 @@ def measure(freq, loop):
 
     log_freq = np.log10(freq)
     gain_db = 20 * np.log10(np.abs(loop))
-    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase = phase_deg(loop)
     if loop[0].real <= 0 or abs(phase[0]) > START_PHASE_DEG:
         raise data.MeasureError(f"loop gain at {freq[0]:g} Hz is not positive "
                                 f"real (phase {phase[0]:.1f} deg)")
@@ -74,7 +78,7 @@ def measure(freq, loop):
 
 
 def reaches_180(loop):
-    return _crossings(np.degrees(np.unwrap(np.angle(loop))), -180.0).size > 0
+    return _crossings(phase_deg(loop), -180.0).size > 0
 
 
 def gain_margin_bound(gain_db, phase):
@@ -116,7 +120,8 @@ def main(argv=None):
     data.report(figures, args.prefix)
 
     if not args.gain_only and not reaches_180(loop):
-        name = args.prefix + named([("gm_db", 0)], args.loop)[0][0]
+        name = args.prefix + next(name for name, _ in figures
+                                  if name.startswith("gm_"))
         print(f"loopgain: {name} is a lower bound: the phase stays above "
               f"-180 deg up to {table[-1, 0]:g} Hz, so it is minus the highest "
               "|L| above crossover from the lowest phase on", file=sys.stderr)

@@ -125,6 +125,21 @@ def simplex(cost, start, iterations=SIMPLEX_ITERATIONS):
     return points[best], values[best]
 
 
+def check_sweep(freq, response):
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise data.MeasureError("frequencies must be positive and increasing")
+    if np.any(response == 0) or not np.all(np.isfinite(response)):
+        raise data.MeasureError("the loop gain is zero or not finite")
+
+
+def log_error(model, response):
+    """Mean square of log(model/response), the phase wrapped into +-pi."""
+    with np.errstate(all="ignore"):
+        error = np.log(model / response)
+    error = error.real + 1j * np.angle(np.exp(1j * error.imag))
+    return np.mean(np.abs(error) ** 2)
+
+
 def fit_loop(sweeps):
     """Joint fit of loop-gain sweeps [(freq, response, c_load), ...].
 
@@ -133,11 +148,7 @@ def fit_loop(sweeps):
     """
     usable = []
     for freq, response, c_load in sweeps:
-        if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-            raise data.MeasureError("frequencies must be positive and "
-                                    "increasing")
-        if np.any(response == 0) or not np.all(np.isfinite(response)):
-            raise data.MeasureError("the loop gain is zero or not finite")
+        check_sweep(freq, response)
         keep = freq <= FIT_MAX_FREQ
         if np.count_nonzero(keep) < 2 * len(FIT_NAMES):
             raise data.MeasureError("too few points below "
@@ -170,10 +181,7 @@ def fit_loop(sweeps):
                         for name in ("F_P3", "F_Z2", "F_P4")
                         if name in fit and fit[name] < floor)
             for freq, response, c_load in usable:
-                with np.errstate(all="ignore"):
-                    error = np.log(loop_gain(freq, fit, c_load) / response)
-                error = error.real + 1j * np.angle(np.exp(1j * error.imag))
-                total += np.mean(np.abs(error) ** 2)
+                total += log_error(loop_gain(freq, fit, c_load), response)
             return total / len(usable) if math.isfinite(total) else math.inf
 
         def run(starts):
@@ -251,10 +259,7 @@ def fit_tap_node(fit, sweep, taps, code, r_ladder):
     Returns C_in and the rms error of log(T) over the fitted band.
     """
     freq, response, c_load = sweep
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise data.MeasureError("frequencies must be positive and increasing")
-    if np.any(response == 0) or not np.all(np.isfinite(response)):
-        raise data.MeasureError("the loop gain is zero or not finite")
+    check_sweep(freq, response)
     crossing = np.nonzero(np.abs(response) < 1)[0]
     if len(crossing) == 0 or crossing[0] == 0:
         raise data.MeasureError(f"the loop gain at code {code} does not "
@@ -266,11 +271,8 @@ def fit_tap_node(fit, sweep, taps, code, r_ladder):
     freq, response = freq[keep], response[keep]
 
     def cost(log_c):
-        with np.errstate(all="ignore"):
-            error = np.log(tap_loop(freq, fit, c_load, math.exp(log_c), taps,
-                                    code, r_ladder) / response)
-        error = error.real + 1j * np.angle(np.exp(1j * error.imag))
-        value = float(np.mean(np.abs(error) ** 2))
+        value = float(log_error(tap_loop(freq, fit, c_load, math.exp(log_c),
+                                         taps, code, r_ladder), response))
         return value if math.isfinite(value) else math.inf
 
     # coarse scan, then golden section about the best point
