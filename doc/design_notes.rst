@@ -1295,7 +1295,10 @@ and ff_cold. Both records ring at about 800 kHz, and the model's third lobe peak
 more and adds half a ring period. The 0 dB fit holds the tap node's pole of code 0, and
 at code 4 the tap's resistance is about 4.5 times lower. The model now carries the tap
 node's capacitance (C_IN, 160 to 200 fF) fitted on a 24 dB loop-gain sweep, which is
-exact at code 0, and its step starts from a settled state. model_settling_24db then
+exact at code 0. The model's own step also started unsettled, at -0.60 V against the
+transistors' -0.497 V at 1.4 us, because it began from zero states and shared charge
+with an ADC capacitor held at 0 V; it now runs 20 us ahead with the ADC tracking, which
+moved its 24 dB time by 1 ns only. model_settling_24db then
 reads 0.8% at tt, 0.7% at ss_hot and 1.0% at ff_hot, but 20.0% at ss_cold and 24.7% at
 ff_cold (model bench, commit 0d5df9f, extracted core). A refit of the high poles and the
 second zero on the 24 dB sweep gave 1.6% at ss_cold, so the rest of the error lies in
@@ -1326,3 +1329,18 @@ area once any part of it lies within 20 um of a tie, and counts ptaps without a 
 where the removed script checked every point. Design note 28 records an N+ area at
 21.25 um from its tie that only the script caught. The device rows of the drawn core
 are those that met the script's check.
+
+59. Record scripts stopped by a missed row
+==========================================
+
+``make model-params`` ran the model bench and then copied each corner's parameter
+file. signoff sim exits non-zero when a row misses, and model_settling_24db misses at
+two corners, so the copy never ran and the committed parameters stayed those of the
+previous layout. The target now empties the run folder, ignores the bench's status,
+and copies with a check that fails on any corner whose run left no parameter file.
+``doc/tables.py`` stopped on the new sampled rows (settling_mismatch, residue_mismatch,
+startup_mismatch and function_mismatch), whose every sample is judged, because it took
+only one value or a 3-sigma band at tt. It now prints such a row's tt column as the
+span of its samples, and a mix of the nominal run, repeated or unnamed samples still
+fails (tests in ``tests/test_doc_tables.py``).
+
