@@ -1097,9 +1097,6 @@ The items below stand on the pending list (``signoff/pending``) with their figur
    * - crossing_slow_residue
      - 0.176% at slow MOS with best-case passives and 0.051% at fast MOS, both at
        85 C and 1.08 V, against 0.05%.
-   * - cmsweep_operating_point
-     - At tt the common-mode sweep's first point reached its operating point only
-       through ngspice's transient fallback (Design notes, section 31).
    * - code_32db, power_down, chopped_mode, drawn_blocks
      - The 32 dB code, power-down, the chopped low-frequency mode and the layouts
        of the ladder, test bus, keeper and bias are not built yet.

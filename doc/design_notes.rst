@@ -756,7 +756,9 @@ run first with the nodesets followed by a sweep in 5 mV steps each left at least
 fallback, in the last try at one point of the DC sweep (scratch copies of the bench
 at tt, extracted core). The case is open and on the pending list. The bench's
 figures at tt (3.15 mV, 12.4 dB and 100.7 degrees) agree with those of every try
-within 0.01.
+within 0.01. With the OTA of note 52, every cmsweep run of the clean-clone sign-off of
+commit aa697fa, the 36 mismatch samples included, reaches its operating point by gmin
+stepping, with no transient fallback in any log, so the case is closed.
 
 32. Rules bench rebuilding the layout
 =====================================

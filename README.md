@@ -186,8 +186,7 @@ of the 0 dB full-scale step under mismatch at ss_hot (design note 54), and
 model_settling_24db, the model's 24 dB step at the two cold corners (design note 56).
 It ends in SIGNOFF PASS for `signoff/pga_core.toml`. The pending list also holds the
 project's own open items: two rows missed at the corner crossings outside the sign-off
-corners, three targets of the plan, one operating point reached through ngspice's
-fallback, and the parts of the plan not built yet (the 32 dB code, power-down, the
+corners, three targets of the plan, and the parts of the plan not built yet (the 32 dB code, power-down, the
 chopped mode and the layouts of the other blocks).
 
 The project also needs ngspice 45 with its Icarus bridge (`ivlng`), Icarus
