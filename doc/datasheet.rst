@@ -234,7 +234,8 @@ later than that switch opens. The keeper then closes its 2 pF onto each output a
 short delay later, so it never moves the sample being taken, and it opens again as
 adc_samp rises. The keeper holds the output of the previous conversion, so each
 conversion starts with a charge-sharing kick, which the loop removes before the next
-track phase. The table below gives the keeper's timing.
+track phase. The table below gives the keeper's timing, the settle and conversion
+figures from the sign-off run of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -405,7 +406,7 @@ mean, 12 samples at each corner for the gains and 30 at tt for the offset.
 
 .. electrical table start
 
-Run: bash .ci/run on a clean clone of commit cc97627 with an empty HOME, 2026-12-26, signoff run signoff/pga.toml, SIGNOFF OPEN.
+Run: bash .ci/run on a clean clone of commit e10403c with an empty HOME, 2026-12-26, signoff run signoff/pga.toml, SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1

@@ -58,7 +58,7 @@ and cm_error_mismatch stay on the pending list with their figures.
 
 <!-- results table start -->
 
-Run: bash .ci/run on a clean clone of commit cc97627 with an empty HOME, 2026-12-26, signoff run signoff/pga.toml, SIGNOFF OPEN.
+Run: bash .ci/run on a clean clone of commit e10403c with an empty HOME, 2026-12-26, signoff run signoff/pga.toml, SIGNOFF OPEN.
 
 | Row | Limit | tt | Worst of the run | Status |
 |---|---|---|---|---|
@@ -157,12 +157,11 @@ Each command does all of its set-up on a fresh machine of this kind.
 `.ci/run` installs the Python packages it uses (pytest, numpy, matplotlib) and then runs
 `make check`, which builds the controller for ngspice and the drawn core, runs
 `python3 -m pytest -q tests` and `signoff run` on every configuration in `signoff/`,
-and prints `signoff/pending`. The last clean-clone run (commit cc97627, 8 cores,
-empty HOME) took 21 minutes 49 seconds of wall time, within the 30-minute aim, and
-154 CPU-minutes of user time and 1.8 of system time, under the 200 CPU-minutes that
-keep a 2-core machine inside CI's 120 minutes. A second clean-clone run, of commit
-aa697fa, whose changes since cc97627 are documents and the tables script, took
-23 minutes 7 seconds and 163 CPU-minutes, with the same verdicts. The settle, conversion and loop
+and prints `signoff/pending`. The last clean-clone run (commit e10403c, 8 cores,
+empty HOME, the run of the table in section 1) took 23 minutes 53 seconds of wall
+time, within the 30-minute aim, and 170 CPU-minutes of user time and 2 of system
+time, under the 200 CPU-minutes that keep a 2-core machine inside CI's 120 minutes.
+The settle, conversion and loop
 benches run on KLU, and each transient bench has a step limit that keeps its figures
 (design note 55). By single runs at tt, the test mode's 83 runs take about
 67 CPU-minutes and the 36 mismatch samples of the step bench about 42. `make main` took
@@ -186,8 +185,8 @@ of the 0 dB full-scale step under mismatch at ss_hot (design note 54), and
 model_settling_24db, the model's 24 dB step at the two cold corners (design note 56).
 It ends in SIGNOFF PASS for `signoff/pga_core.toml`. The pending list also holds the
 project's own open items: two rows missed at the corner crossings outside the sign-off
-corners, three targets of the plan, and the parts of the plan not built yet (the 32 dB code, power-down, the
-chopped mode and the layouts of the other blocks).
+corners, three targets of the plan, and the parts of the plan not built yet (the
+32 dB code, power-down, the chopped mode and the layouts of the other blocks).
 
 The project also needs ngspice 45 with its Icarus bridge (`ivlng`), Icarus
 Verilog 13, Python 3, KLayout's Python module (in `$PYTHON_EXE`), Magic and netgen
