@@ -173,7 +173,11 @@ outputs' common mode, nearer the source's at the high codes. The OTA's DC gain w
 the ladder as load stays at 80 dB or more for an input common mode of 0.20 to 0.85 V
 at 0 dB and 0.25 to 0.75 V at 24 dB at ss_cold (icmr bench, ``make datasheet-runs``,
 extracted layout; 84.0 dB at 0.85 V and 81.5 dB at 0.75 V, 76.5 and 68.6 dB 50 mV
-beyond). The rows hold for an input common mode of 0.25 to 0.75 V.
+beyond). The rows are specified with the input common mode at vcm (0.6 V). At 85 C
+and 1.08 V the OTA's DC gain at 24 dB falls below 80 dB and the 24 dB noise exceeds
+40 uVrms with the input common mode at 0.75 V, and the noise also exceeds it at
+0.25 V. No datasheet or sign-off run moves the input common mode at 85 C: the icmr
+bench runs at ss_cold only, and the other benches keep it at 0.6 V.
 
 Open inputs are not a supported state. With both inputs open and 2 pF on each pin,
 the feedback factor rises toward 1 and the differential margin falls with the code,
@@ -254,8 +258,9 @@ figures from the sign-off run of section 6.
        within 1 mV
      - 747 ns worst, at ss_hot, for a kick of 0.90 to 0.96 V differential
      - settle bench, row settle_kick (extracted layout)
-   * - Error of the next sample after a full-scale change at 24 dB, 1 us of
-       conversion and 1 us of track, keeper holding the old sample
+   * - Error of the second sample after a full-scale change at 24 dB at the start
+       of a track phase (1 us of track, 1 us of conversion, 1 us of track), keeper
+       holding the old sample
      - 0.73 mV worst, at tt, 0.08 to 0.68 mV at the other corners (limit 1 mV,
        1 LSB)
      - conversion bench, row kick_24db (extracted layout)
@@ -270,10 +275,13 @@ figures from the sign-off run of section 6.
 At 0 dB a conversion of 1 us or more leaves the kick settled before the next track
 phase. At the higher codes the loop is slower and the rest of the kick is removed
 in the next track phase. At 24 dB the kick is 0.90 to 0.98 V differential after a
-full-scale change, and 1 us of conversion with 1 us of track leave 0.08 to 0.73 mV of
-it at the next sampling instant over the five corners, against 0.02 to 0.12 mV for the
-step alone (conversion bench, extracted layout). A longer track phase at 24 dB leaves
-less.
+full-scale change at the start of a track phase, and 1 us of conversion with 1 us of
+track leave 0.08 to 0.73 mV of it at the second sample over the five corners, against
+0.02 to 0.12 mV for the step alone (conversion bench, extracted layout). A longer track
+phase at 24 dB leaves less. A full-scale change at the start of a conversion is not
+settled to 1 mV at the next sample at 24 dB: the ADC's capacitors still hold the old
+sample when the track phase begins, and 1 us of track is shorter than the 1592 ns
+that the 24 dB step takes to settle to 0.1% (section 3, model).
 The keeper draws leakage only.
 
 5. Test mode
@@ -283,7 +291,9 @@ With test_en high the controller runs one sequence from reset and the tester rea
 the pads at each strobe. Offset is read with both ladder inputs on force_n at code
 4. Each gain is read as output change over sensed input change between the two
 polarities of the forced pair, which cancels offset, force-gate drop and the pad
-divider. The states are listed below.
+divider. The tester forces force_n = 0.5875 V and force_p = 0.6125 V (25 mV about
+vcm), the pair at which the gain and offset rows are signed off (testmode bench). The
+states are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -339,10 +349,14 @@ P_SENSE and N_SENSE the ladder inputs stay on force_n while the code and polarit
 change. strobe is high in the last clock of every state except IDLE and DONE, and
 the tester reads tp_p - tp_n there. hold = 0 stands for 256. A whole sequence lasts
 1 + 48 hold clocks after reset, 153.7 us at hold = 32, which is the hold that the
-sign-off benches use (Design notes, section 24). hold must be 2 or more for a
-measurement, since with hold = 1 the whole SENSE state is the first-clock gap, and
-it must stay constant through a sequence, since the controller reads it in every
-clock.
+sign-off benches use (Design notes, section 24). hold must be 32 or more for
+readings within the gain rows, because each pad settles through about 32 kohm into
+the tester's 10 pF and codes 0 and 1 have the shortest states. At ss_cold without
+mismatch they read 0.046 and 0.064 dB high at hold = 24, 0.013 and 0.015 dB at
+hold = 32 and 0.008 dB at hold = 128 (Design notes, section 24, schematic), so hold
+= 32 is the shortest tried that keeps the settling inside the 0.02 dB that the gain
+budget gives it. hold must stay constant through a sequence, since the controller
+reads it in every clock.
 
 Gain and offset are computed by the tester as follows, with V the reading at the
 strobe of the named state:

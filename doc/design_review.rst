@@ -14,7 +14,9 @@ plan's fourth revision raised R20 to R28; the later findings of that review belo
 the 32 dB code, power-down and the chopped mode, which are not built yet. A review of
 the design that meets the whole range, by reading and hand arithmetic, raised R33 to
 R40, and a reading of the measurement code raised R41 to R45. R34, R35, R41 and R43
-to R45 are still open and are not listed below.
+to R45 are still open and are not listed below. R46 came from runs outside the
+benches: the input common mode moved at 85 C, other holds and force pairs in test
+mode, and a 24 dB change at the start of a conversion.
 
 1. Findings
 ===========
@@ -401,3 +403,9 @@ built is on the pending list.
        reaches -180 degrees gives the margin as a bound from its top, said so on
        stderr.
      - tests/test_measure_settle.py and tests/test_measure_loopgain.py.
+   * - R46
+     - serious
+     - The datasheet gave rows at 0.25 to 0.75 V input common mode, lost at 85 C;
+       hold 2 for a measurement; no force pair; an untimed 24 dB next sample.
+     - Datasheet corrected.
+     - testmode and conversion benches.

@@ -109,8 +109,9 @@ module pga_ctrl (
     // (common, or the other polarity), so it keeps the ladder inputs on force_n
     // while the code and polarity change. With hold = 1 that gap is the whole
     // SENSE state, so its strobe reads the common pair while the OUT strobes
-    // read the forced pair. No gain can be computed then, and hold must be 2
-    // or more for a measurement.
+    // read the forced pair. No gain can be computed then. The hold that a
+    // measurement needs is set by the pads' settling (Gatva PGA datasheet,
+    // section 5).
     assign enter_gap = (state_d == P_SENSE || state_d == N_SENSE) && count_d == 11'd0;
 
     always_ff @(posedge clk or negedge seq_rst_n) begin
