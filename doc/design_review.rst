@@ -405,7 +405,7 @@ built is on the pending list.
      - tests/test_measure_settle.py and tests/test_measure_loopgain.py.
    * - R46
      - serious
-     - The datasheet gave rows at 0.25 to 0.75 V input common mode, lost at 85 C;
-       hold 2 for a measurement; no force pair; an untimed 24 dB next sample.
-     - Datasheet corrected.
-     - testmode and conversion benches.
+     - Datasheet: rows at 0.25 to 0.75 V input common mode, lost at 85 C; hold 2;
+       no force pair; untimed 24 dB next sample.
+     - Corrected.
+     - testmode, conversion benches; no run moves the input common mode at 85 C.
