@@ -420,7 +420,7 @@ mean, 12 samples at each corner for the gains and 30 at tt for the offset.
 
 .. electrical table start
 
-Run: bash .ci/run on a clean clone of commit 27419fe with an empty HOME, 2026-12-26, signoff run signoff/pga.toml, SIGNOFF OPEN.
+Run: bash .ci/run on a clean clone of commit c5aa6b6 with an empty HOME, 2026-12-26, signoff run signoff/pga.toml, SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1

@@ -58,7 +58,7 @@ and cm_error_mismatch stay on the pending list with their figures.
 
 <!-- results table start -->
 
-Run: bash .ci/run on a clean clone of commit 27419fe with an empty HOME, 2026-12-26, signoff run signoff/pga.toml, SIGNOFF OPEN.
+Run: bash .ci/run on a clean clone of commit c5aa6b6 with an empty HOME, 2026-12-26, signoff run signoff/pga.toml, SIGNOFF OPEN.
 
 | Row | Limit | tt | Worst of the run | Status |
 |---|---|---|---|---|
@@ -157,9 +157,9 @@ Each command does all of its set-up on a fresh machine of this kind.
 `.ci/run` installs the Python packages it uses (pytest, numpy, matplotlib) and then runs
 `make check`, which builds the controller for ngspice and the drawn core, runs
 `python3 -m pytest -q tests` and `signoff run` on every configuration in `signoff/`,
-and prints `signoff/pending`. The last clean-clone run (commit 27419fe, 8 cores,
-empty HOME, the run of the table in section 1) took 23 minutes 30 seconds of wall
-time, within the 30-minute aim, and 166 CPU-minutes of user time and 2 of system
+and prints `signoff/pending`. The last clean-clone run (commit c5aa6b6, 8 cores,
+empty HOME, the run of the table in section 1) took 24 minutes 35 seconds of wall
+time, within the 30-minute aim, and 172 CPU-minutes of user time and 2 of system
 time, under the 200 CPU-minutes that keep a 2-core machine inside CI's 120 minutes.
 The settle, conversion and loop
 benches run on KLU, and each transient bench has a step limit that keeps its figures
